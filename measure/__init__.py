@@ -1,0 +1,1 @@
+"""Measurement code shared by the benches: sine fit, spectrum, ramp skew and file reading."""
