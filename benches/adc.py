@@ -1,0 +1,248 @@
+"""Whole converter at one corner: the analog core on transistors, the SAR logic in d_cosim.
+
+Prints sinad_db, analog_power_uw, cut_conversions, eighth_decision_ns and the codes' count.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.sinefit import fit_sine
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build" / "cosim" / "tiadc_cosim.so"
+
+# Bench clock: rising edges at 4 ns + 10 ns * k, falling at 9 ns + 10 ns * k (edge midpoints)
+PERIOD = 10e-9
+RISE_AT = 4e-9
+FALL_AT = 9e-9
+EDGE = 50e-12
+
+# Reset released on the falling edge at 29 ns; codes read from 100 ns on
+RESET_RELEASE = 29e-9
+FIRST_READ = 100e-9
+CODES = 64  # 32 conversions a channel
+LATENCY = 15e-9  # a code leaves on the rising edge 1.5 periods after its sampling edge
+
+# Coherent tone near 49 MHz: 31 cycles in 64 samples at 100 MS/s, -0.5 dBFS of 1.0 V
+FREQUENCY = 31 / 64 / PERIOD
+AMPLITUDE = 0.5 * 10 ** (-0.5 / 20)
+COMMON_MODE = 0.6
+
+BITS = 7
+CUT_BITS = 8
+
+
+def bus(name, width):
+    return [f"{name}{bit}" for bit in range(width)]
+
+
+def deck(vdd, vrefp, vrefn):
+    inputs = ["d_clk", "d_rst_n", "d_phi_a", "d_phi_b", "d_outa_p", "d_outa_n", "d_outb_p", "d_outb_n"]
+    dac_a_p, dac_a_n = bus("da_p", BITS), bus("da_n", BITS)
+    dac_b_p, dac_b_n = bus("db_p", BITS), bus("db_n", BITS)
+    dout, cuts = bus("dout", 8), bus("cuts", CUT_BITS)
+    outputs = (["clkc_a", "clkc_b"] + dac_a_p + dac_a_n + dac_b_p + dac_b_n
+               + dout + ["dch", "dvalid", "done_a", "done_b"] + cuts)
+    tstop = FIRST_READ + (CODES - 1) * PERIOD + 1e-9
+    window = (FIRST_READ - PERIOD, FIRST_READ + (CODES - 1) * PERIOD)
+    high = vdd
+
+    def msb_first(names):
+        return " ".join(reversed(names))
+
+    lines = [
+        "* Two-way interleaved SAR ADC, whole circuit with co-simulated logic",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells' / 'tiadc.spice'}",
+        "",
+        "* Supply and references, each reference through 10 ohm",
+        f"VDD vdd 0 {vdd}",
+        f"VREFP vrefp_src 0 {vrefp}",
+        "RREFP vrefp_src vrefp 10",
+        f"VREFN vrefn_src 0 {vrefn}",
+        "RREFN vrefn_src vrefn 10",
+        "",
+        "* Input through 50 ohm a side",
+        f"VINP vinp_src 0 sin({COMMON_MODE} {AMPLITUDE / 2} {FREQUENCY} 0 0 0)",
+        f"VINN vinn_src 0 sin({COMMON_MODE} {-AMPLITUDE / 2} {FREQUENCY} 0 0 0)",
+        "RINP vinp_src vinp 50",
+        "RINN vinn_src vinn 50",
+        "",
+        "* Clock through 50 ohm with 50 ps edges, reset released on a falling edge",
+        f"VCLK clk_src 0 pulse(0 {high} {RISE_AT - EDGE / 2} {EDGE} {EDGE} {FALL_AT - RISE_AT - EDGE} {PERIOD})",
+        "RCLK clk_src clk 50",
+        f"VRST rst_src 0 pwl(0 0 {RESET_RELEASE - EDGE / 2} 0 {RESET_RELEASE + EDGE / 2} {high})",
+        "RRST rst_src rst_n 50",
+        "",
+        "XCORE vinp vinn clk rst_n phi_a phi_b",
+        f"+ {msb_first(dac_a_p)} {msb_first(dac_a_n)}",
+        f"+ {msb_first(dac_b_p)} {msb_first(dac_b_n)}",
+        "+ clkc_a clkc_b outa_p outa_n outb_p outb_n vrefp vrefn vdd 0 tiadc",
+        "",
+        "* Logic, with its slow-corner delays inside the co-simulated model",
+        f"ABRIDGE_IN [clk rst_n phi_a phi_b outa_p outa_n outb_p outb_n] [{' '.join(inputs)}] to_logic",
+        f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        f"ACOSIM [{' '.join(inputs)}] [{' '.join('d_' + name for name in outputs)}] logic",
+        "* The model's own output delay, 10 ps, is taken off each delay inside it",
+        f'.model logic d_cosim simulation="{COSIM}" delay=10e-12',
+        f"ABRIDGE_OUT [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] from_logic",
+        f".model from_logic dac_bridge(out_low=0 out_high={high} out_undef={high / 2} t_rise=50e-12 t_fall=50e-12)",
+        "",
+        "* d_cosim loses comparator edges with a step over 10 ps",
+        f".tran 10p {tstop:.4e} 0 10p",
+        "",
+        ".control",
+        "save vdd#branch vrefp#branch v(clk_src) v(phi_a) v(phi_b) " + " ".join(
+            f"v({name})" for name in dout + ["dch", "dvalid", "done_a", "done_b"] + cuts),
+        "run",
+        f"meas tran supply_current avg vdd#branch from={window[0]:.4e} to={window[1]:.4e}",
+        f"meas tran reference_current avg vrefp#branch from={window[0]:.4e} to={window[1]:.4e}",
+        f'echo "power $&supply_current $&reference_current"',
+        "",
+        "* Each output code, the channel that sampled it, and the selects just before its sampling edge",
+        "let k = 0",
+        f"while k < {CODES}",
+        f"  let read_at = {FIRST_READ} + k * {PERIOD}",
+        f"  let sampled_at = read_at - {PERIOD - RISE_AT} - {LATENCY}",
+        "  let before_edge = sampled_at - 0.5e-9",
+        "  meas tran phia find v(phi_a) at=$&before_edge",
+        "  meas tran phib find v(phi_b) at=$&before_edge",
+        *[f"  meas tran bit{bit} find v({name}) at=$&read_at" for bit, name in enumerate(dout)],
+        "  meas tran chan find v(dch) at=$&read_at",
+        "  meas tran valid find v(dvalid) at=$&read_at",
+        '  echo "code $&sampled_at $&valid $&chan $&phia $&phib ' + " ".join(f"$&bit{bit}" for bit in range(8)) + '"',
+        "  let k = k + 1",
+        "end",
+        "",
+        "* Cut conversions at the end of the run",
+        *[f"meas tran cut{bit} find v({name}) at={tstop - 0.5e-9:.4e}" for bit, name in enumerate(cuts)],
+        'echo "cuts ' + " ".join(f"$&cut{bit}" for bit in range(CUT_BITS)) + '"',
+        "",
+        "* Eighth decisions, timed from each channel's sampling edge",
+        f"let k = 1",
+        f"while k <= {CODES // 2 + 4}",
+        "  meas tran done_a_at when v(done_a)=" + f"{high / 2}" + " rise=$&k",
+        "  meas tran done_b_at when v(done_b)=" + f"{high / 2}" + " rise=$&k",
+        '  echo "done $&done_a_at $&done_b_at"',
+        "  let k = k + 1",
+        "end",
+        "wrdata edges v(clk_src) v(phi_a) v(phi_b)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {models / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def level(value, vdd, what):
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise ValueError(f"{what} sits between levels: {value:.3f} V")
+
+
+def parse(log, vdd):
+    codes, cuts, power, done = [], None, None, []
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "code" and len(fields) == 14:
+            values = [float(field) for field in fields[1:]]
+            sampled_at = values[0]
+            valid, channel, phi_a, phi_b = (level(value, vdd, name) for value, name in
+                                            zip(values[1:5], ("DVALID", "DCH", "PHI_A", "PHI_B")))
+            code = sum(level(value, vdd, f"DOUT[{bit}]") << bit for bit, value in enumerate(values[5:]))
+            codes.append((sampled_at, valid, channel, phi_a, phi_b, code))
+        elif fields[0] == "cuts" and len(fields) == 1 + CUT_BITS:
+            cuts = sum(level(float(value), vdd, "CUTS") << bit for bit, value in enumerate(fields[1:]))
+        elif fields[0] == "power" and len(fields) == 3:
+            power = (float(fields[1]), float(fields[2]))
+        elif fields[0] == "done" and len(fields) == 3:
+            done.append(fields[1:])
+    if len(codes) != CODES or cuts is None or power is None:
+        raise ValueError(f"the run printed {len(codes)} codes of {CODES}, cuts {cuts}, power {power}")
+    return codes, cuts, power, done
+
+
+def eighth_decision_ns(done):
+    """Longest time from a sampling edge to the eighth decision, in ns."""
+    longest = 0.0
+    for column in range(2):
+        for fields in done:
+            try:
+                when = float(fields[column])
+            except ValueError:
+                break  # no further rising edge of DONE
+            if when < RESET_RELEASE:
+                continue
+            # The most recent falling CLK edge before DONE rose
+            edge = FALL_AT + np.floor((when - FALL_AT) / PERIOD) * PERIOD
+            longest = max(longest, when - edge)
+    if longest == 0.0:
+        raise ValueError("no eighth decision was seen")
+    return longest * 1e9
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vrefp = float(os.environ["SIGNOFF_VREFP"])
+    vrefn = float(os.environ["SIGNOFF_VREFN"])
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    if not COSIM.is_file():
+        sys.exit(f"{COSIM} is missing: run make first")
+
+    (workdir / ".spiceinit").write_text(spiceinit())
+    (workdir / "adc.sp").write_text(deck(vdd, vrefp, vrefn))
+    with open(workdir / "adc.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    text = (workdir / "adc.log").read_text()
+    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|Timestep too small", text, re.I | re.M):
+        sys.exit(f"ngspice failed (exit {result.returncode}); see {workdir / 'adc.log'}")
+
+    codes, cuts, (supply_current, reference_current), done = parse(text, vdd)
+
+    # Every code must come from the channel whose select was high at its sampling edge
+    for sampled_at, valid, channel, phi_a, phi_b, code in codes:
+        if not valid:
+            sys.exit(f"no valid code for the sample at {sampled_at * 1e9:.1f} ns")
+        if (phi_a, phi_b) != ((1, 0) if channel == 0 else (0, 1)):
+            sys.exit(f"code at {sampled_at * 1e9:.1f} ns names channel {channel} but PHI_A={phi_a} PHI_B={phi_b}")
+
+    times = np.array([entry[0] for entry in codes])
+    values = np.array([entry[5] for entry in codes], dtype=float)
+    fit = fit_sine(times, values, FREQUENCY)
+    np.savetxt(workdir / "codes.txt", np.column_stack([times, [entry[2] for entry in codes], values]),
+               fmt=["%.6e", "%d", "%d"], header="sampling instant (s), channel, code")
+
+    # Source currents flow into the positive node, so supplied power is -V*I
+    power_uw = (-supply_current * vdd - reference_current * vrefp) * 1e6
+
+    print(f"sinad_db = {fit.sinad_db:.3f}")
+    print(f"amplitude_lsb = {fit.amplitude:.3f}")
+    print(f"offset_lsb = {fit.offset - 127.5:.3f}")
+    print(f"analog_power_uw = {power_uw:.2f}")
+    print(f"cut_conversions = {cuts}")
+    print(f"eighth_decision_ns = {eighth_decision_ns(done):.4f}")
+    print(f"codes = {len(codes)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, KeyError) as error:
+        sys.exit(f"adc bench: {error}")

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of the converter was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. A second reading of the plan and the specification later added three cases (S1 to S3). Nothing was simulated in either reading. The table keeps every finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where that run does not exist yet, the table says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The divider toggles on every falling CLK, so a conversion that ends when its select rises gets 10 ns, and slow-corner codes lose their last bits.
+     - serious
+     - The deadline is the channel's own next tracking phase (rising CLK while its select is high), 14.7 ns after the select falls.
+     - ``adc`` bench at every corner: ``cut_conversions`` is held at zero by a goal, and ``eighth_decision_ns`` is printed.
+   * - R2
+     - The DAC range equals full scale and the offset is subtracted after quantisation, so a 0 dBFS tone clips by the channel's offset.
+     - serious
+     - Every SINAD and SNDR figure uses a -0.5 dBFS tone, leaving 7 LSB. Codes saturate before the subtraction.
+     - ``adc`` bench uses -0.5 dBFS. The model test with a forced 6 LSB offset and the ``sndr`` row at fast_hot wait for the model (pending).
+   * - R3
+     - While tracking 0.85 V the boosted gate reaches about 2 V, and the pull-downs would see up to 2 V across drain and gate.
+     - serious
+     - An NMOS cascode with its gate at VDD sits above both pull-downs. The main switch's gate-to-bulk while on is the one recorded exception.
+     - ``sfdr`` bench prints ``vmax_bsw_v``, the largest terminal-pair voltage of any bsw device, at every corner.
+   * - R4
+     - Sampling one slow ramp 10 ns apart reads any pedestal difference between the channels as skew.
+     - serious
+     - Each channel samples a rising and a falling ramp of about 1 mV/ps crossing at its own edge. Half the difference over the slope is its sampling instant.
+     - ``skew`` bench. ``tests/test_measure.py`` checks that a pedestal alone reads no time and that a pedestal does not move a late channel's instant.
+   * - R5
+     - The skew budget was that of one switch, while the row judges the difference of two.
+     - serious
+     - 0.45 ps for one bsw, 0.64 ps for the difference, 2.4 ps with the mean.
+     - ``skew`` bench prints each channel's sampling instant as well as the difference, over 20 mismatch samples.
+   * - R6
+     - The last three decisions always see residues of a few mV, so they are always slow.
+     - moderate
+     - The loop is budgeted from a curve of decision time against overdrive.
+     - ``make comparator-sweep`` records that curve in ``doc/comparator_overdrive.csv``. The ``adc`` bench prints ``eighth_decision_ns``.
+   * - R7
+     - Charge injection pulls both top plates down by 15 to 20 mV, so the first decision is made below the comparator bench's common mode.
+     - moderate
+     - The comparator bench runs at the lowest first-decision common mode that the sampler shows at slow_cold.
+     - ``sfdr`` bench prints ``first_cm_v``. The comparator deck takes that value.
+   * - R8
+     - Reset is released on the edge that clocks the divider, so one channel can start converting a top plate that never tracked.
+     - moderate
+     - A channel is armed only after it has tracked since reset.
+     - ``adc`` bench: a conversion of an untracked plate never decides and would count as cut. The Icarus reset case waits for the logic bench (pending).
+   * - R9
+     - The co-simulation carries slow logic delays at every corner, so a settling delay that is too short at the fast corner never shows.
+     - moderate
+     - The settling path gets a minimum delay at the fast Liberty corner, and the DAC drivers are sized to settle within it at fast_hot.
+     - Not built yet: the flow's fast-corner report and the DAC settling runs at each corner are pending.
+   * - R10
+     - The circuit fault that must move a model figure reruns the 20-sample sndr row at four corners.
+     - moderate
+     - Each fault is priced by the runs of its row, and the layout fault is aimed at sfdr.
+     - Not built yet: the planted faults are pending. The README's CI section records each bench's CPU minutes.
+   * - S1
+     - At fast_hot the logic may give the DAC about 0.1 ns to settle, and no run compares the fast logic's delay with the DAC's settling or the comparator's reset.
+     - serious
+     - Same as R9.
+     - Not built yet (pending), as R9.
+   * - S2
+     - In TEST mode, channel A's code and channel B's are ready on alternate edges, so a tester may pair A with the B sample taken 10 ns earlier, and reads about 408 ps of false skew.
+     - serious
+     - In TEST mode both buses update on the same CLK edge, always pairing A's code with the B sample taken 10 ns later, and the tester row runs from those logic outputs.
+     - Not built yet: TEST mode and the tester are pending.
+   * - S3
+     - Two independent four-parameter fits give a phase difference with a sigma of about 0.27 ps at 16384 samples, so the tester row can pass or fail by luck.
+     - moderate
+     - After the per-channel fits, both channels are refitted at one common frequency, and the tester row takes the worst error over several noise seeds.
+     - Not built yet: the tester is pending.
