@@ -4,21 +4,38 @@
 .param vcm=0.575
 .param overdrive_mv=1
 
+* CLKC high and low times. The low time is the loop's reset and DAC settling window.
+.param thigh=1.6n
+.param tlow=0.3n
+
 * Supplies: the comparator's own, so that its energy is read alone
 VDDC vddc 0 {vdd}
 VDDL vddl 0 {vdd}
 VSS vss 0 0
 
-* DAC top plates, 0.56 pF each, precharged through 20 kOhm so that they float during a decision
+* DAC top plates, 0.56 pF each: half to ground, half to a bottom plate that the bench steps.
+* The bias resistors only set the operating point, so the top plates float as in the converter.
 VSRCP srcp 0 {vcm + overdrive_mv*0.5e-3}
 VSRCN srcn 0 {vcm - overdrive_mv*0.5e-3}
-XRP srcp inp vss rhigh w=0.5u l=7.4u
-XRN srcn inn vss rhigh w=0.5u l=7.4u
-XCTOPP inp vss cap_cmim w=19.3u l=19.3u
-XCTOPN inn vss cap_cmim w=19.3u l=19.3u
+RBIASP srcp inp 10meg
+RBIASN srcn inn 10meg
+XCFIXP inp vss cap_cmim w=13.65u l=13.65u
+XCFIXN inn vss cap_cmim w=13.65u l=13.65u
+XCDACP inp botp cap_cmim w=13.65u l=13.65u
+XCDACN inn botn cap_cmim w=13.65u l=13.65u
+
+* Bottom-plate step as CLKC falls after the first decision, from a driver of about 100 ohm.
+* It reverses the input, so the second decision comes right after the opposite one.
+* The step is the overdrive over the DAC's share of the top plate (0.28 of 0.585 pF with the comparator).
+.param tstep={2n + thigh}
+.param bstep={overdrive_mv*1e-3*0.585/0.28}
+VBOTP botsp 0 pwl(0 0 {tstep} 0 {tstep + 50p} {-bstep})
+VBOTN botsn 0 pwl(0 0 {tstep} 0 {tstep + 50p} {bstep})
+RBOTP botsp botp 100
+RBOTN botsn botn 100
 
 * CLKC from a logic output stage, driven by a 50 ohm source with 50 ps edges
-VCLK clksrc 0 pulse({vdd} 0 2n 50p 50p 3n 20n)
+VCLK clksrc 0 pulse({vdd} 0 2n 50p 50p {thigh - 50p} {thigh + tlow})
 RCLK clksrc clkin 50
 XMDP clkc clkin vddl vddl sg13_lv_pmos w=4.48u l=0.13u ng=4
 XMDN clkc clkin vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4
@@ -32,54 +49,97 @@ XCWP outp vss cparasitic c=2f
 XCWN outn vss cparasitic c=2f
 
 .control
-save v(clkc) v(outp) v(outn) v(srcp) v(srcn) v(vddc) i(vddc)
-tran 2p 8n
+save v(clkc) v(outp) v(outn) v(inp) v(inn) v(vddc) i(vddc)
+tran 2p 5.75n
 
 let vhalf = v(vddc)[0]/2
-let inputs = v(srcp)[0] - v(srcn)[0]
 
 * Sentinels, since a failed meas keeps the old value
-let tclk = -1
-let tdecide = -1
-let tclkfall = -1
+let tclk1 = -1
+let tclk2 = -1
+let tfall1 = -1
+let tfall2 = -1
+let tdecide1 = -1
+let tdecide2 = -1
 let treset = -1
-meas tran tclk when v(clkc)=$&vhalf rise=1
-meas tran tclkfall when v(clkc)=$&vhalf fall=1
-meas tran wrongp max v(outp) from=1n to=$&tclkfall
-meas tran wrongn max v(outn) from=1n to=$&tclkfall
-meas tran idlep max v(outp) from=1n to=$&tclk
-meas tran idlen max v(outn) from=1n to=$&tclk
-if inputs > 0
-  meas tran tdecide when v(outp)=$&vhalf rise=1 from=$&tclk
-  meas tran treset when v(outp)=$&vhalf fall=1 from=$&tclkfall
-  let wrong = wrongn
-else
-  meas tran tdecide when v(outn)=$&vhalf rise=1 from=$&tclk
-  meas tran treset when v(outn)=$&vhalf fall=1 from=$&tclkfall
-  let wrong = wrongp
+let failed = 0
+meas tran tclk1 when v(clkc)=$&vhalf rise=1
+meas tran tclk2 when v(clkc)=$&vhalf rise=2
+meas tran tfall1 when v(clkc)=$&vhalf fall=1
+meas tran tfall2 when v(clkc)=$&vhalf fall=2
+if tclk1 < 0 or tclk2 < 0 or tfall1 < 0 or tfall2 < 0
+  echo "Error: CLKC made fewer than two pulses"
+  quit 1
 end
-meas tran charge integ i(vddc) from=1.5n to=7.5n
 
-if idlep > vhalf or idlen > vhalf
-  echo "Error: an output is high in reset"
-else
-  if tclk < 0 or tdecide < 0
-    echo "Error: no output rose"
-  else
-    if wrong > vhalf
-      echo "Error: the wrong output rose"
-    else
-      let decision_ns = (tdecide - tclk)*1e9
-      print decision_ns
-      if treset > 0
-        let reset_ns = (treset - tclkfall)*1e9
-        print reset_ns
-      end
-      let energy_fj = -charge*v(vddc)[0]*1e15
-      print energy_fj
-    end
-  end
+* Input at each rising edge, and outputs in reset
+meas tran inp1 find v(inp) at=$&tclk1
+meas tran inn1 find v(inn) at=$&tclk1
+meas tran inp2 find v(inp) at=$&tclk2
+meas tran inn2 find v(inn) at=$&tclk2
+meas tran idlep max v(outp) from=1n to=$&tclk1
+meas tran idlen max v(outn) from=1n to=$&tclk1
+let tready = tclk2 - 10e-12
+meas tran resetp max v(outp) from=$&tready to=$&tclk2
+meas tran resetn max v(outn) from=$&tready to=$&tclk2
+if idlep > vhalf or idlen > vhalf or resetp > vhalf or resetn > vhalf
+  echo "Error: an output is high while CLKC is low"
+  quit 1
 end
+
+* First decision: the output on the higher input's side must rise, the other must stay low
+meas tran highp1 max v(outp) from=$&tclk1 to=$&tfall1
+meas tran highn1 max v(outn) from=$&tclk1 to=$&tfall1
+if inp1 > inn1
+  meas tran tdecide1 when v(outp)=$&vhalf rise=1 from=$&tclk1
+  meas tran treset when v(outp)=$&vhalf fall=1 from=$&tfall1
+  let wrong1 = highn1
+else
+  meas tran tdecide1 when v(outn)=$&vhalf rise=1 from=$&tclk1
+  meas tran treset when v(outn)=$&vhalf fall=1 from=$&tfall1
+  let wrong1 = highp1
+end
+
+* Second decision, with the input reversed
+meas tran highp2 max v(outp) from=$&tclk2 to=$&tfall2
+meas tran highn2 max v(outn) from=$&tclk2 to=$&tfall2
+if inp2 > inn2
+  meas tran tdecide2 when v(outp)=$&vhalf rise=1 from=$&tclk2
+  let wrong2 = highn2
+else
+  meas tran tdecide2 when v(outn)=$&vhalf rise=1 from=$&tclk2
+  let wrong2 = highp2
+end
+
+if (inp1 - inn1)*(inp2 - inn2) > 0
+  echo "Error: the input did not reverse between the decisions"
+  quit 1
+end
+if tdecide1 < 0 or tdecide1 > tfall1 or tdecide2 < 0 or tdecide2 > tfall2
+  echo "Error: no output rose"
+  quit 1
+end
+if wrong1 > vhalf or wrong2 > vhalf
+  echo "Error: the wrong output rose"
+  quit 1
+end
+if treset < 0 or treset > tclk2
+  echo "Error: the outputs did not reset"
+  quit 1
+end
+
+* Figures. Energy is taken from the comparator's supply over the first cycle.
+let tstart = tclk1 - 50e-12
+let tend = tclk2 - 50e-12
+meas tran charge integ i(vddc) from=$&tstart to=$&tend
+let decision_ns = (tdecide1 - tclk1)*1e9
+print decision_ns
+let decision_ns = (tdecide2 - tclk2)*1e9
+print decision_ns
+let reset_ns = (treset - tfall1)*1e9
+print reset_ns
+let energy_fj = -charge*v(vddc)[0]*1e15
+print energy_fj
 .endc
 
 .end

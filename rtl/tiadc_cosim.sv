@@ -12,12 +12,12 @@
 // on a DAC bit and 5 fF on the other pins. The settling delay line is inside
 // sar_channel and is not counted here.
 //
-// Each figure is the Liberty delay less 35 ps, because the deck adds that
-// much. The d_cosim model must have delay=10p, and its dac_bridge models must
-// ramp in 50 ps, which puts the 50 % point 25 ps after the event. Keep the
-// transient's maximum step at 10 ps or less too. With a longer step, d_cosim
-// cuts the step back when an output falls inside it, and an input that came
-// later in the same step is lost.
+// Each figure is the Liberty delay less 75 ps, because the deck adds that
+// much. The d_cosim model must have delay=50p, and its dac_bridge models must
+// ramp in 50 ps, which puts the 50 % point 25 ps after the event. The
+// transient's maximum step must not exceed the d_cosim delay. With a longer
+// step an output can fall due before the step that produced it ends, and
+// d_cosim then loses inputs that came later in the same step.
 
 /* verilator lint_off ASCRANGE */
 module tiadc_cosim (
@@ -29,7 +29,7 @@ module tiadc_cosim (
   logic [0:49] out;
 /* verilator lint_on ASCRANGE */
 
-  localparam int unsigned BRIDGE = 35;
+  localparam int unsigned BRIDGE = 75;
 
   logic       clkc_a;
   logic       clkc_b;
