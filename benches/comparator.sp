@@ -62,7 +62,6 @@ let tfall2 = -1
 let tdecide1 = -1
 let tdecide2 = -1
 let treset = -1
-let failed = 0
 meas tran tclk1 when v(clkc)=$&vhalf rise=1
 meas tran tclk2 when v(clkc)=$&vhalf rise=2
 meas tran tfall1 when v(clkc)=$&vhalf fall=1
@@ -115,12 +114,12 @@ if (inp1 - inn1)*(inp2 - inn2) > 0
   echo "Error: the input did not reverse between the decisions"
   quit 1
 end
-if tdecide1 < 0 or tdecide1 > tfall1 or tdecide2 < 0 or tdecide2 > tfall2
-  echo "Error: no output rose"
-  quit 1
-end
 if wrong1 > vhalf or wrong2 > vhalf
   echo "Error: the wrong output rose"
+  quit 1
+end
+if tdecide1 < 0 or tdecide1 > tfall1 or tdecide2 < 0 or tdecide2 > tfall2
+  echo "Error: no output rose"
   quit 1
 end
 if treset < 0 or treset > tclk2

@@ -1,31 +1,40 @@
-* StrongARM comparator with NMOS input pair and output inverters
+* StrongARM comparator, NMOS input, outputs low while CLKC is low
 
 .subckt comparator INP INN CLKC OUTP OUTN VDD VSS
 
 * Tail
-XMTAIL TAIL CLKC VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XMTAIL TAIL CLKC VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ strong switch, the pair sets the current
 
 * Input pair
-XMINP DIP INP TAIL VSS sg13_lv_nmos w=16u l=0.2u ng=8
-XMINN DIN INN TAIL VSS sg13_lv_nmos w=16u l=0.2u ng=8
+* The pair area sets the offset, and L = 0.5u keeps its threshold low and its
+* roll-off with L mismatch small.
+XMINP DIP INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ 8 um2 for about 2 mV of the offset sigma
+XMINN DIN INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ as XMINP
 
 * Latch
-XMLNP LATP LATN DIP VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMLNN LATN LATP DIN VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMLPP LATP LATN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMLPN LATN LATP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XMLNP LATP LATN DIP VSS sg13_lv_nmos w=4u l=0.2u ng=2 $ offset share about half of the pair's
+XMLNN LATN LATP DIN VSS sg13_lv_nmos w=4u l=0.2u ng=2 $ as XMLNP
+XMLPP LATP LATN VDD VDD sg13_lv_pmos w=3u l=0.2u ng=2 $ lower |Vt| than 0.13u for regeneration at 1.08 V, -40 C
+XMLPN LATN LATP VDD VDD sg13_lv_pmos w=3u l=0.2u ng=2 $ as XMLPP
 
 * Reset
-XMRLP LATP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMRLN LATN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMRDP DIP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMRDN DIN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u
+* Both pairs of nodes are also shorted together while CLKC is low, so that a
+* decision leaves no memory after a 0.3 ns reset.
+XMRLP LATP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ outputs low within 0.2 ns at slow_cold
+XMRLN LATN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XMRLP
+XMRDP DIP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ also recharges the tail through the pair at 0.9 V input
+XMRDN DIN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XMRDP
+XMEQL LATP CLKC LATN VDD sg13_lv_pmos w=1.5u l=0.13u $ equaliser
+XMEQD DIP CLKC DIN VDD sg13_lv_pmos w=2u l=0.13u $ equaliser, the slowest nodes at 0.9 V input
 
-* Output inverters
-XMOPN OUTP LATP VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMOPP OUTP LATP VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XMONN OUTN LATN VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMONP OUTN LATN VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+* Outputs
+* Each pull-up PMOS takes its source from the opposite latch node, so an output
+* rises only once the latch has split by more than |Vt|. While both latch nodes
+* sit at the metastable level both outputs stay low, and the ready OR can't fire early.
+XMOPN OUTP LATP VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds OUTP low in reset and metastability
+XMOPP OUTP LATP LATN VDD sg13_lv_pmos w=1u l=0.13u $ about 5 fF load, small to spare the latch nodes
+XMONN OUTN LATN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XMOPN
+XMONP OUTN LATN LATP VDD sg13_lv_pmos w=1u l=0.13u $ as XMOPP
 
 * Wire loads
 XCWTAIL TAIL VSS cparasitic c=1f
@@ -36,4 +45,6 @@ XCWLATN LATN VSS cparasitic c=1.5f
 XCWINP INP VSS cparasitic c=2f
 XCWINN INN VSS cparasitic c=2f
 XCWCLKC CLKC VSS cparasitic c=2f
+XCWOUTP OUTP VSS cparasitic c=0.5f
+XCWOUTN OUTN VSS cparasitic c=0.5f
 .ends comparator
