@@ -42,12 +42,9 @@ def bus(name, width):
 
 
 def deck(vdd, vrefp, vrefn):
-    inputs = ["d_clk", "d_rst_n", "d_phi_a", "d_phi_b", "d_outa_p", "d_outa_n", "d_outb_p", "d_outb_n"]
     dac_a_p, dac_a_n = bus("da_p", BITS), bus("da_n", BITS)
     dac_b_p, dac_b_n = bus("db_p", BITS), bus("db_n", BITS)
     dout, cuts = bus("dout", 8), bus("cuts", CUT_BITS)
-    outputs = (["clkc_a", "clkc_b"] + dac_a_p + dac_a_n + dac_b_p + dac_b_n
-               + dout + ["dch", "dvalid", "done_a", "done_b"] + cuts)
     tstop = FIRST_READ + (CODES - 1) * PERIOD + 1e-9
     window = (FIRST_READ - PERIOD, FIRST_READ + (CODES - 1) * PERIOD)
     high = vdd
@@ -60,6 +57,7 @@ def deck(vdd, vrefp, vrefn):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells' / 'tiadc.spice'}",
+        f".include {ROOT / 'rtl' / 'tiadc_cosim.spice'}",
         "",
         "* Supply and references, each reference through 10 ohm",
         f"VDD vdd 0 {vdd}",
@@ -85,17 +83,14 @@ def deck(vdd, vrefp, vrefn):
         f"+ {msb_first(dac_b_p)} {msb_first(dac_b_n)}",
         "+ clkc_a clkc_b outa_p outa_n outb_p outb_n vrefp vrefn vdd 0 tiadc",
         "",
-        "* Logic, with its slow-corner delays inside the co-simulated model",
-        f"ABRIDGE_IN [clk rst_n phi_a phi_b outa_p outa_n outb_p outb_n] [{' '.join(inputs)}] to_logic",
-        f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)",
-        f"ACOSIM [{' '.join(inputs)}] [{' '.join('d_' + name for name in outputs)}] logic",
-        "* The model's own output delay, 50 ps, is taken off each delay inside it",
-        f'.model logic d_cosim simulation="{COSIM}" delay=50e-12',
-        f"ABRIDGE_OUT [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] from_logic",
-        f".model from_logic dac_bridge(out_low=0 out_high={high} out_undef={high / 2} t_rise=50e-12 t_fall=50e-12)",
+        "* Logic, co-simulated with the slow-corner delay of each path",
+        "XLOGIC clk rst_n phi_a phi_b outa_p outa_n outb_p outb_n",
+        f"+ {' '.join(['clkc_a', 'clkc_b'] + dac_a_p + dac_a_n + dac_b_p + dac_b_n)}",
+        f"+ {' '.join(dout + ['dch', 'dvalid', 'done_a', 'done_b'] + cuts)} tiadc_logic_cosim",
         "",
-        ".option method=gear reltol=1e-4 rshunt=1e11",
-        "* d_cosim loses inputs when the step is longer than its own delay",
+        "* XSPICE drops the truncation tolerance to 1 when a code model is present, which",
+        "* took four times the CPU; 7 is the analog default.",
+        ".option method=gear reltol=1e-3 xtrtol=7 rshunt=1e10",
         f".tran 10p {tstop:.4e} 0 50p",
         "",
         ".control",
@@ -128,12 +123,14 @@ def deck(vdd, vrefp, vrefn):
         "* Eighth decisions, timed from each channel's sampling edge",
         f"let k = 1",
         f"while k <= {CODES // 2 + 4}",
+        "  let done_a_at = -1",
+        "  let done_b_at = -1",
         "  meas tran done_a_at when v(done_a)=" + f"{high / 2}" + " rise=$&k",
         "  meas tran done_b_at when v(done_b)=" + f"{high / 2}" + " rise=$&k",
         '  echo "done $&done_a_at $&done_b_at"',
         "  let k = k + 1",
         "end",
-        "wrdata edges v(clk_src) v(phi_a) v(phi_b)",
+        "wrdata done v(done_a) v(done_b)",
         ".endc",
         ".end",
     ]
@@ -180,20 +177,19 @@ def parse(log, vdd):
     return codes, cuts, power, done
 
 
-def eighth_decision_ns(done):
-    """Longest time from a sampling edge to the eighth decision, in ns."""
+def eighth_decision_ns(done, codes):
+    """Longest time from a channel's sampling edge to its eighth decision, in ns."""
     longest = 0.0
-    for column in range(2):
+    for channel in range(2):
+        edges = np.array(sorted(entry[0] for entry in codes if entry[2] == channel))
         for fields in done:
-            try:
-                when = float(fields[column])
-            except ValueError:
-                break  # no further rising edge of DONE
-            if when < RESET_RELEASE:
+            when = float(fields[channel])
+            # -1 marks a rising edge that did not come
+            if when < 0:
                 continue
-            # The most recent falling CLK edge before DONE rose
-            edge = FALL_AT + np.floor((when - FALL_AT) / PERIOD) * PERIOD
-            longest = max(longest, when - edge)
+            earlier = edges[edges < when]
+            if earlier.size and when - earlier[-1] < 2 * PERIOD:
+                longest = max(longest, when - earlier[-1])
     if longest == 0.0:
         raise ValueError("no eighth decision was seen")
     return longest * 1e9
@@ -208,11 +204,16 @@ def main():
         sys.exit(f"{COSIM} is missing: run make first")
 
     (workdir / ".spiceinit").write_text(spiceinit())
+    library = workdir / COSIM.name
+    library.unlink(missing_ok=True)
+    library.symlink_to(COSIM)
     (workdir / "adc.sp").write_text(deck(vdd, vrefp, vrefn))
     with open(workdir / "adc.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     text = (workdir / "adc.log").read_text()
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|Timestep too small", text, re.I | re.M):
+    # A measure that finds no further DONE edge is expected; anything else that went wrong is not
+    failed = re.search(r"aborted|interrupted|timestep too small|no such vector|^Error: (?!measure)", text, re.I | re.M)
+    if result.returncode != 0 or failed:
         sys.exit(f"ngspice failed (exit {result.returncode}); see {workdir / 'adc.log'}")
 
     codes, cuts, (supply_current, reference_current), done = parse(text, vdd)
@@ -238,7 +239,7 @@ def main():
     print(f"offset_lsb = {fit.offset - 127.5:.3f}")
     print(f"analog_power_uw = {power_uw:.2f}")
     print(f"cut_conversions = {cuts}")
-    print(f"eighth_decision_ns = {eighth_decision_ns(done):.4f}")
+    print(f"eighth_decision_ns = {eighth_decision_ns(done, codes):.4f}")
     print(f"codes = {len(codes)}")
 
 

@@ -1,7 +1,7 @@
 * comparator: decision time at small overdrive, reset time and energy per decision
 
-* Lowest first-decision common mode of the sampler's slow_cold run, to be updated from its measurement
-.param vcm=0.575
+* Lowest first-decision common mode of the sampler at slow_cold (first_cm_v of the sfdr bench)
+.param vcm=0.557
 .param overdrive_mv=1
 
 * CLKC high and low times. The low time is the loop's reset and DAC settling window.

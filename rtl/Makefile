@@ -9,7 +9,7 @@ LIBERTY ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slo
 
 # vlnggen names the library after the first source that ends in .v, so the
 # wrapper goes in through a link of that name.
-VERILATOR_ARGS := --timing -sv --top-module tiadc_cosim --build-jobs 0 \
+VERILATOR_ARGS := --no-timing -sv --top-module tiadc_cosim --build-jobs 0 \
 	tiadc_cosim.v $(RTL)/sar_channel.sv $(RTL)/tiadc_logic.sv
 
 .PHONY: all lint synth-check clean
@@ -32,7 +32,7 @@ $(BUILD)/tiadc_cosim.so: $(SOURCES) $(RTL)/Makefile
 		|| { cat $(BUILD)/tiadc_cosim_obj_dir/inputs.h; echo "unexpected input order"; exit 1; }
 
 lint:
-	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY --timing \
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY --no-timing \
 		--top-module tiadc_cosim $(SOURCES)
 
 synth-check:

@@ -95,14 +95,17 @@ endmodule
 
 
 // Settling delay of the decision loop. Synthesis gets a chain of the kit's
-// delay cells, and simulation gets their slow-corner delay.
+// delay cells. Simulation passes the edge straight through, and the
+// co-simulation adds their slow-corner delay to CLKC's rising edge.
 
+/* verilator lint_off UNUSEDPARAM */
 module sar_delay_line #(
   parameter int unsigned STAGES = 1
 ) (
   input  logic a,
   output logic y
 );
+/* verilator lint_on UNUSEDPARAM */
 
 `ifdef SYNTHESIS
   logic [STAGES:0] tap;
@@ -118,11 +121,8 @@ module sar_delay_line #(
 
   assign y = tap[STAGES];
 `else
-  // sg13g2_dlygate4sd1_1 rising in the slow Liberty (1.08 V, 125 C), driven
-  // by a nor2_1 and loading one and3_2 input
-  localparam int unsigned STAGE_PS = 241;
-
-  assign #(STAGES * STAGE_PS) y = a;
+  // The co-simulation applies this delay outside the model, on CLKC
+  assign y = a;
 `endif
 
 endmodule
