@@ -8,16 +8,16 @@ A 64-unit step on one top plate took about 0.8 ns to settle within 0.5 mV at ss,
 
 ## Co-simulated logic lost comparator decisions
 
-With the d_cosim model's own delay at 1 ps, the logic missed 2 to 5 of about 4,400 comparator decisions in a digital-only test of the loop, and CLKC then stayed low until the deadline. With a 10 ps delay and a 10 ps maximum step none were lost, and with a 10 ps delay and a 50 ps step 38 of 3,895 were lost, with 2,006 'impossible delay' warnings. The cause is that the Verilator shim reports an output at the Verilog time at which it changed, which can lie before the end of the analog step that produced it, and an output scheduled less than one step ahead disturbs the inputs that follow in that step. The fix keeps the d_cosim delay at least as long as the transient's maximum step: both are 50 ps, and the wrapper takes the 50 ps (plus 25 ps to the bridge ramp's midpoint) off each path delay. That run lost none of 4,428 decisions, the same count as the 10 ps setting, and lets the whole-circuit run take steps five times longer.
+The first co-simulation model carried each path's delay inside Verilator (compiled with timing). With the d_cosim model's own delay at 1 ps it missed 2 to 5 of about 4,400 comparator decisions in a digital-only test of the loop, and CLKC then stayed high until the deadline. Raising the d_cosim delay to the transient's 50 ps maximum step cleared the digital-only test (none of 4,428 lost), but the whole circuit at slow_cold still lost one rising comparator output at 241 ns, after which channel B never converted again (25 cut conversions, and a code named the wrong channel). The cause is that the shim reports an output at the Verilog time at which it changed and cannot take back Verilog events once the analog solver rejects a step, so an input that arrives in a step after an internal event can be dropped. The fix compiles the model without timing, so that it reacts to inputs at once, and applies each path's slow-corner delay outside it with XSPICE delay elements (rtl/tiadc_cosim.spice), which take part in the solver's backups. The slow_cold run then gave no cut conversion, eighth decisions within 13.3 ns of the sampling edge and 49.0 dB.
 
-## Both comparator outputs rose
+## Boosted-node devices over 1.6 V to bulk
 
-With plain output inverters both latch nodes fall together before they split, so the losing output reached 0.5 V at tt and passed VDD/2 at fast_hot, which would have fired the logic's ready OR early. A cross-coupled NOR output still let the loser reach 0.44 V and cost more energy. Each output's pull-up PMOS now takes its source from the opposite latch node, so an output rises only once the latch has split by more than a threshold. The loser now peaks at 0.014 V (comparator bench, every corner).
+The cascode of R3 fixes the drain-to-source and drain-to-gate voltages of the gate pull-downs, but with their bodies at VSS the cascode's drain to bulk and the bottom-plate switch's gate to bulk still reached about 2 V while tracking 0.85 V. Both now sit in the kit's isolated p-wells (isolbox), the cascode with its body at its source and the bottom-plate switch with its body on the bottom plate. The main switch's gate to bulk is the one pair above 1.6 V, as recorded (sfdr bench: vmax_bsw_v 1.41 V at tt, 1.45 V at slow_cold, 1.49 V at fast_hot).
 
-## Second comparator decision followed the first
+## Pedestal grew when the bottom plate was pulled down at the edge
 
-With a 0.3 ns reset at slow_cold the latch nodes still differed by 25 mV at the next CLKC edge, so a reversed 1 mV input lost to the memory of the previous decision. PMOS equalisers across both node pairs fixed it, but it failed again at slow_hot with a 0.9 V common mode, because the drain nodes also recharge the tail through the input pair. A 2 um drain-node equaliser and a 1.5 um latch-node equaliser fixed that. The comparator bench now makes the second decision against the first, 0.3 ns after it.
+Pulling the bootstrap capacitor's bottom plate to ground on the sampling edge drew current from the 50 ohm input through the bottom-plate switch while the main switch was still on, which added 25 to 50 mV to the pedestal. The bottom plate is now pulled down four inverter stages after the edge, once the gate has fallen.
 
-## Comparator bench's top plates drifted
+## Skew failed at slow_cold from length mismatch
 
-With 1 Gohm bias resistors, gate leakage raised the floating top plates by 20 mV at fast_hot. 10 Mohm holds them.
+The kit gives every MOS instance a length error of about 2 nm whatever its width, about 1.5 % of drive at 0.13 um. On the sampling edge the NAND's PMOS alone gave 0.8 ps sigma of skew, and the skew row read 3.02 ps at slow_cold. Splitting the NAND PMOS, the pull-down and the cascode into 1 um instances, and sharpening CLKS, brought it to 1.96 ps (skew bench, 20 samples).
