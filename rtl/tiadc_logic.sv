@@ -4,7 +4,9 @@
 // stage. On every rising CLK the channel whose select is high starts tracking,
 // and the code it converted since its previous sampling edge goes out, offset
 // corrected and tagged with DCH. In TEST mode the raw codes of A and B go out
-// on DOUT and DOUT_B, each at the channel rate.
+// on DOUT and DOUT_B together, once every 20 ns, always pairing an A sample
+// with the B sample taken 10 ns after it, so that a tester never pairs them
+// the other way round.
 
 module tiadc_logic #(
   parameter int unsigned SETTLE_STAGES = 1
@@ -46,6 +48,8 @@ module tiadc_logic #(
   logic       cut_a;
   logic       cut_b;
   logic [8:0] cuts_next;
+  logic [7:0] held_a;
+  logic       held_a_valid;
 
   // channels
   sar_channel #(
@@ -107,26 +111,44 @@ module tiadc_logic #(
   // output stage
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
-      DOUT   <= '0;
-      DOUT_B <= '0;
-      DCH    <= 1'b0;
-      DVALID <= 1'b0;
-      CUTS   <= '0;
+      DOUT         <= '0;
+      DOUT_B       <= '0;
+      DCH          <= 1'b0;
+      DVALID       <= 1'b0;
+      CUTS         <= '0;
+      held_a       <= '0;
+      held_a_valid <= 1'b0;
     end else begin
-      DVALID <= close_a || close_b;
+      if (TEST) begin
+        // A's code waits for the B sample taken 10 ns after it
+        if (close_a) begin
+          held_a       <= code_a;
+          held_a_valid <= 1'b1;
+        end
 
-      if (close_a) begin
-        DOUT <= TEST ? code_a : corrected_a;
-        DCH  <= 1'b0;
+        DVALID <= close_b && held_a_valid;
+        DCH    <= 1'b0;
+
+        if (close_b) begin
+          DOUT         <= held_a;
+          DOUT_B       <= code_b;
+          held_a_valid <= 1'b0;
+        end
+      end else begin
+        DVALID       <= close_a || close_b;
+        DOUT_B       <= '0;
+        held_a_valid <= 1'b0;
+
+        if (close_a) begin
+          DOUT <= corrected_a;
+          DCH  <= 1'b0;
+        end
+
+        if (close_b) begin
+          DOUT <= corrected_b;
+          DCH  <= 1'b1;
+        end
       end
-
-      if (close_b) begin
-        if (TEST) DOUT_B <= code_b;
-        else      DOUT   <= corrected_b;
-        DCH <= !TEST;
-      end
-
-      if (!TEST) DOUT_B <= '0;
 
       CUTS <= cuts_next[8] ? 8'hff : cuts_next[7:0];
     end
