@@ -25,7 +25,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R3
      - While tracking 0.85 V the boosted gate reaches about 2 V, and the pull-downs would see up to 2 V across drain and gate.
      - serious
-     - An NMOS cascode with its gate at VDD sits above both pull-downs. The main switch's gate-to-bulk while on is the one recorded exception.
+     - An NMOS cascode with its gate at VDD sits above both pull-downs. The cascode and the bottom-plate switch sit in isolated p-wells, so that their junctions stay within 1.6 V too. The main switch's gate-to-bulk while on is the one recorded exception.
      - ``sfdr`` bench prints ``vmax_bsw_v``, the largest terminal-pair voltage of any bsw device, at every corner.
    * - R4
      - Sampling one slow ramp 10 ns apart reads any pedestal difference between the channels as skew.
@@ -46,7 +46,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - Charge injection pulls both top plates down by 15 to 20 mV, so the first decision is made below the comparator bench's common mode.
      - moderate
      - The comparator bench runs at the lowest first-decision common mode that the sampler shows at slow_cold.
-     - ``sfdr`` bench prints ``first_cm_v``. The comparator deck takes that value.
+     - ``sfdr`` bench prints ``first_cm_v`` (0.557 V at slow_cold, 40 to 60 mV below 0.6 V rather than the 15 to 20 mV expected). The comparator deck runs at 0.557 V.
    * - R8
      - Reset is released on the edge that clocks the divider, so one channel can start converting a top plate that never tracked.
      - moderate
@@ -65,13 +65,13 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - S1
      - At fast_hot the logic may give the DAC about 0.1 ns to settle, and no run compares the fast logic's delay with the DAC's settling or the comparator's reset.
      - serious
-     - Same as R9.
-     - Not built yet (pending), as R9.
+     - Same as R9. A scratch run of one DAC at ff and 85 C settles an MSB step to a quarter LSB in 0.23 ns from the logic edge, and the comparator bench resets in 0.07 ns at fast_hot. Scaling the logic's slow window of 0.58 ns to the fast corner gives about the same 0.23 ns, so the case is still open.
+     - Not built yet (pending): it needs the flow's fast-corner delay of the settling path.
    * - S2
      - In TEST mode, channel A's code and channel B's are ready on alternate edges, so a tester may pair A with the B sample taken 10 ns earlier, and reads about 408 ps of false skew.
      - serious
-     - In TEST mode both buses update on the same CLK edge, always pairing A's code with the B sample taken 10 ns later, and the tester row runs from those logic outputs.
-     - Not built yet: TEST mode and the tester are pending.
+     - In TEST mode the logic holds A's code and updates DOUT and DOUT_B together on B's edge, so A's code is always paired with the B sample taken 10 ns after it, and DVALID marks only those edges.
+     - The logic is changed. No committed bench runs TEST mode yet, and the tester row must run from these outputs (pending).
    * - S3
      - Two independent four-parameter fits give a phase difference with a sigma of about 0.27 ps at 16384 samples, so the tester row can pass or fail by luck.
      - moderate
