@@ -29,18 +29,30 @@ Every figure below is from the schematic with estimated wire loads; no block is 
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| function_tt, SINAD of the whole circuit | at least 44 dB | RESULT_FUNCTION_TT | tt | `adc` |
-| function, SINAD of the whole circuit | at least 44 dB | RESULT_FUNCTION | all four | `adc` |
-| analog_power | at most 1300 uW | RESULT_POWER | tt | `adc` |
-| cut_conversions (own row) | 0 | RESULT_CUTS | all four | `adc` |
-| conversion_time, sampling edge to DONE (own row) | at most 15 ns | RESULT_CONVERSION | all four | `adc` |
-| skew, mean magnitude plus 3 sigma | at most 3 ps | RESULT_SKEW | all four, 20 samples | `skew` |
-| sfdr, sampled value at 49 MHz full scale | at least 54 dBc | RESULT_SFDR | all four | `sfdr` |
-| comparator_delay, 1 mV overdrive | at most 1.2 ns | RESULT_COMPARATOR | slow_cold | `comparator` |
-| startup | at most 3 cycles | RESULT_STARTUP | all four | `startup` |
+| function_tt, SINAD of the whole circuit | at least 44 dB | 49.3 dB | tt | `adc` |
+| function, SINAD of the whole circuit | at least 44 dB | 48.95 dB worst (slow_cold); 49.1 to 49.7 dB elsewhere | all four | `adc` |
+| analog_power | at most 1300 uW | 319 uW (252 uW at slow_cold, 391 uW at fast_hot) | tt | `adc` |
+| cut_conversions (own row) | 0 | 0 at every corner | all four | `adc` |
+| conversion_time, sampling edge to DONE (own row) | at most 15 ns | 13.7 ns worst (slow_hot), 10.6 ns at fast_hot | all four | `adc` |
+| skew, mean magnitude plus 3 sigma | at most 3 ps | 1.98 ps worst (slow_hot), 0.98 ps at fast_hot | all four, 20 samples | `skew` |
+| sfdr, sampled value at 49 MHz full scale | at least 54 dBc | 74 dBc worst (slow_cold), up to 81 dBc | all four | `sfdr` |
+| comparator_delay, 1 mV overdrive | at most 1.2 ns | 0.76 ns at 0.557 V common mode | slow_cold | `comparator` |
+| startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup` |
 | model_agreement, sndr, tester_skew, logic and flow rows | | not built yet | | see `signoff/pending` |
 
-The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. The skew row is judged on the schematic until the sampler is drawn, although the specification states it on the extracted switches and gate.
+The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. The skew and sfdr rows are judged on the schematic until the sampler is drawn, although the specification states them on the extracted switches and gate. The figures come from one CI run of `signoff run signoff/tiadc.toml` (19 minutes on 8 cores).
+
+The sfdr bench runs at reltol=1e-3 to halve its time, and at that tolerance the simulator's own error puts spurs near 78 dBc, so its 74 to 81 dBc mostly measure the simulation. At reltol=1e-4 the same bench gave 97 dBc at tt, 85 dBc at slow_cold and 90 dBc at fast_hot. The largest terminal-pair voltage of any bsw device (R3) is 1.49 V at fast_hot, within the 1.6 V limit, and the main switch's gate to bulk, the recorded exception, reaches 1.93 V there.
+
+The whole-circuit run reads 64 codes at 100 MS/s (32 a channel) of a 48.44 MHz tone at -0.5 dBFS, coherent in the record, and fits a four-parameter sine to the interleaved codes on their sampling instants. The plots below come from its tt run.
+
+![Codes of the tt run against the fitted sine, and their error](doc/adc_codes.png)
+
+![Spectrum of the interleaved codes](doc/adc_spectrum.png)
+
+![Comparator decision time against overdrive at slow_cold](doc/comparator_overdrive.png)
+
+The plots are made by `doc/plots.py` from an adc run folder and `doc/comparator_overdrive.csv`.
 
 ## Interface
 
@@ -89,4 +101,14 @@ make test
 
 ## CI time
 
-RESULT_CI
+One CI run took 19 minutes of wall time on 8 cores, with signoff running the benches in parallel. The minutes of each bench below are the summed wall time of its runs, one ngspice thread each, with about ten processes sharing the eight cores, so they overstate the CPU time somewhat.
+
+| Bench | Runs | Minutes in all | Longest run |
+|---|---|---|---|
+| adc | 4 corners | 61 | 16.5 (slow corners) |
+| skew | 20 samples at 4 corners | 47 | 0.7 |
+| sfdr | 4 corners | 26 | 6.6 |
+| startup | 4 corners | 10 | 2.5 |
+| comparator | slow_cold | under 1 | under 1 |
+
+The adc bench takes 12 to 17 minutes a corner, over the 10 minutes it was aimed at. Nearly all of its time goes into evaluating the transistor models (a profile of the first 150 ns spent 89 % of it there), at time steps that the logic's edges keep short.
