@@ -178,7 +178,7 @@ def parse(log, vdd):
 
 
 def eighth_decision_ns(done, codes):
-    """Longest time from a channel's sampling edge to its eighth decision, in ns."""
+    """Longest time from a channel's sampling edge to DONE after its eighth decision, in ns."""
     longest = 0.0
     for channel in range(2):
         edges = np.array(sorted(entry[0] for entry in codes if entry[2] == channel))

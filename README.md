@@ -111,4 +111,4 @@ CI took 16 and 19 minutes of wall time on 8 cores in two runs, with signoff runn
 | startup | 4 corners | 10 | 2.5 |
 | comparator | slow_cold | under 1 | under 1 |
 
-The adc bench takes 12 to 17 minutes a corner, over the 10 minutes it was aimed at. Nearly all of its time goes into evaluating the transistor models (a profile of the first 150 ns spent 89 % of it there), at time steps that the logic's edges keep short.
+The adc bench takes 12 to 17 minutes a corner, over the 10 minutes it was aimed at, although it already runs at reltol=1e-3 with XSPICE's truncation tolerance back at the analog default of 7. One tt run at reltol=1e-4 with the tolerance of 1 that XSPICE sets by itself took about four times as long, gave 49.9 dB instead of 49.3 dB, and differed in 3 of the 64 codes, each by 1 LSB. That is small for the SINAD rows but not for the model's 1 LSB agreement bound, which will need the tighter setting or a margin. Nearly all of its time goes into evaluating the transistor models (a profile of the first 150 ns spent 89 % of it there), at time steps that the logic's edges keep short.
