@@ -40,7 +40,7 @@ Every figure below is from the schematic with estimated wire loads; no block is 
 | startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup` |
 | model_agreement, sndr, tester_skew, logic and flow rows | | not built yet | | see `signoff/pending` |
 
-The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. The skew and sfdr rows are judged on the schematic until the sampler is drawn, although the specification states them on the extracted switches and gate. The figures come from the CI runs of `signoff run signoff/tiadc.toml`; two runs on clean clones gave the same figures.
+The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. The skew and sfdr rows are judged on the schematic until the sampler is drawn, although the specification states them on the extracted switches and gate. The figures come from the CI runs of `signoff run signoff/tiadc.toml`; three runs on clean clones gave the same figures.
 
 The sfdr bench runs at reltol=1e-3 to halve its time, and at that tolerance the simulator's own error puts spurs near 78 dBc, so its 74 to 81 dBc mostly measure the simulation. At reltol=1e-4 the same bench gave 97 dBc at tt, 85 dBc at slow_cold and 90 dBc at fast_hot. The largest terminal-pair voltage of any bsw device (R3) is 1.49 V at fast_hot, within the 1.6 V limit, and the main switch's gate to bulk, the recorded exception, reaches 1.93 V there.
 
@@ -101,7 +101,7 @@ make test
 
 ## CI time
 
-CI took 16 and 19 minutes of wall time on 8 cores in two runs, with signoff running the benches in parallel. The minutes of each bench below are the summed wall time of its runs, one ngspice thread each, with about ten processes sharing the eight cores, so they overstate the CPU time somewhat.
+CI took 13 to 19 minutes of wall time on 8 cores in three runs, with signoff running the benches in parallel. The minutes of each bench below are the summed wall time of its runs, one ngspice thread each, with about ten processes sharing the eight cores, so they overstate the CPU time somewhat.
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
