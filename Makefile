@@ -1,33 +1,64 @@
-# Build the co-simulated logic, run the tests and the sign-off
+# Build the co-simulated logic and the sampler's layout, run the tests and the sign-off
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim test pytest signoff adc-tt comparator-sweep clean
+# Cores of each configuration when both run side by side
+JOBS_TIADC ?= 6
+JOBS_SAMPLER ?= 2
 
-all: cosim
+.PHONY: all python cosim layout test pytest signoff adc-tt comparator-sweep crossings clean
+
+all: python cosim layout
+
+# Pinned Python packages, installed once per tree
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
 cosim:
 	$(MAKE) -C rtl
 
-pytest:
+# The sampler drawn from the kit's generators into build/layout/sampler.gds
+layout: build/layout/sampler.gds
+
+build/layout/sampler.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sampler.tcl \
+		> magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
+	@test -f $@ || { cat build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+
+pytest: python
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit $$?; \
-	done
+# Both configurations side by side, each to its own log; the verdict comes after both end
+signoff: python cosim layout
+	@mkdir -p build
+	@( $(SIGNOFF) run -j $(JOBS_SAMPLER) signoff/sampler.toml > build/signoff-sampler.log 2>&1; \
+	   echo $$? > build/signoff-sampler.status ) & \
+	( $(SIGNOFF) run -j $(JOBS_TIADC) signoff/tiadc.toml > build/signoff-tiadc.log 2>&1; \
+	   echo $$? > build/signoff-tiadc.status ); \
+	wait; \
+	status=0; \
+	for name in sampler tiadc; do \
+	  echo "== $(SIGNOFF) run signoff/$$name.toml"; \
+	  cat build/signoff-$$name.log; \
+	  test "$$(cat build/signoff-$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 
 # The whole converter at typical, printing its figures
-adc-tt: cosim
+adc-tt: python cosim layout
 	$(SIGNOFF) sim signoff/tiadc.toml adc --corner tt
 
 # Decision time against overdrive at slow_cold, recorded in doc/comparator_overdrive.csv
-comparator-sweep:
+comparator-sweep: python
 	$(PYTHON) -m benches.comparator_sweep
 
 clean:

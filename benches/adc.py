@@ -1,8 +1,10 @@
 """Whole converter at one corner: the analog core on transistors, the SAR logic in d_cosim.
 
 Prints sinad_db, analog_power_uw, cut_conversions, eighth_decision_ns and the codes' count.
+`--logic fast` puts the fast-Liberty delay table on the logic in place of the slow one.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -41,7 +43,7 @@ def bus(name, width):
     return [f"{name}{bit}" for bit in range(width)]
 
 
-def deck(vdd, vrefp, vrefn):
+def deck(vdd, vrefp, vrefn, logic="slow"):
     dac_a_p, dac_a_n = bus("da_p", BITS), bus("da_n", BITS)
     dac_b_p, dac_b_n = bus("db_p", BITS), bus("db_n", BITS)
     dout, cuts = bus("dout", 8), bus("cuts", CUT_BITS)
@@ -58,6 +60,7 @@ def deck(vdd, vrefp, vrefn):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells' / 'tiadc.spice'}",
         f".include {ROOT / 'rtl' / 'tiadc_cosim.spice'}",
+        f".include {ROOT / 'rtl' / f'logic_delays_{logic}.spice'}",
         "",
         "* Supply and references, each reference through 10 ohm",
         f"VDD vdd 0 {vdd}",
@@ -83,7 +86,7 @@ def deck(vdd, vrefp, vrefn):
         f"+ {msb_first(dac_b_p)} {msb_first(dac_b_n)}",
         "+ clkc_a clkc_b outa_p outa_n outb_p outb_n vrefp vrefn vdd 0 tiadc",
         "",
-        "* Logic, co-simulated with the slow-corner delay of each path",
+        f"* Logic, co-simulated with the {logic}-corner delay of each path",
         "XLOGIC clk rst_n phi_a phi_b outa_p outa_n outb_p outb_n",
         f"+ {' '.join(['clkc_a', 'clkc_b'] + dac_a_p + dac_a_n + dac_b_p + dac_b_n)}",
         f"+ {' '.join(dout + ['dch', 'dvalid', 'done_a', 'done_b'] + cuts)} tiadc_logic_cosim",
@@ -196,6 +199,9 @@ def eighth_decision_ns(done, codes):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--logic", choices=("slow", "fast"), default="slow", help="delay table of the logic")
+    arguments = parser.parse_args()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vrefp = float(os.environ["SIGNOFF_VREFP"])
     vrefn = float(os.environ["SIGNOFF_VREFN"])
@@ -207,7 +213,7 @@ def main():
     library = workdir / COSIM.name
     library.unlink(missing_ok=True)
     library.symlink_to(COSIM)
-    (workdir / "adc.sp").write_text(deck(vdd, vrefp, vrefn))
+    (workdir / "adc.sp").write_text(deck(vdd, vrefp, vrefn, arguments.logic))
     with open(workdir / "adc.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     text = (workdir / "adc.log").read_text()

@@ -1,10 +1,10 @@
 * Bootstrapped switch pair of one channel, with the channel select embedded
 
 * One side. While on, GATE sits at VIN plus the bootstrap capacitor's voltage, up to about
-* 2 V. The two NMOS that reach GATE from below (the cascode and the bottom-plate switch)
-* sit in isolated p-wells tied to their own sources, so that no junction or oxide of theirs
-* sees more than 1.6 V. The main switch keeps its body at VSS: its gate to bulk is the one
-* terminal pair above 1.6 V, and only while its channel is inverted.
+* 2 V. Every body is at VSS. Three pairs go above 1.6 V while tracking, and all three are
+* recorded exceptions: the main switch's and XMIN's gate to bulk, across an inverted channel
+* that shields the oxide, and the cascodes' drain junction to bulk, a reverse-biased
+* junction far from breakdown.
 .subckt bsw_side VIN TOP OFF OFF_LATE ON PHI_N VDD VSS
 
 * Main switch, one instance per finger so that each draws its own mismatch
@@ -24,19 +24,19 @@ XMBOT BOTTOM OFF_LATE VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * Capacitor across gate and input while on
 XMTOP GATE LINK BOOST BOOST sg13_lv_pmos w=1u l=0.13u
-XMIN BOTTOM GATE VIN BOTTOM sg13_lv_nmos w=4u l=0.13u
+XMIN BOTTOM GATE VIN VSS sg13_lv_nmos w=4u l=0.13u
 XMLNKP LINK GATE BOOST BOOST sg13_lv_pmos w=0.5u l=0.13u
 XMLNKN LINK ON BOTTOM VSS sg13_lv_nmos w=1u l=0.13u
 
 * Gate pull-downs through the cascode, split as the select above
-XMCAS1 GATE VDD CASC CASC sg13_lv_nmos w=1u l=0.13u
-XMCAS2 GATE VDD CASC CASC sg13_lv_nmos w=1u l=0.13u
-XMCAS3 GATE VDD CASC CASC sg13_lv_nmos w=1u l=0.13u
-XMCAS4 GATE VDD CASC CASC sg13_lv_nmos w=1u l=0.13u
-XMCAS5 GATE VDD CASC CASC sg13_lv_nmos w=1u l=0.13u
-XMCAS6 GATE VDD CASC CASC sg13_lv_nmos w=1u l=0.13u
-XMCAS7 GATE VDD CASC CASC sg13_lv_nmos w=1u l=0.13u
-XMCAS8 GATE VDD CASC CASC sg13_lv_nmos w=1u l=0.13u
+XMCAS1 GATE VDD CASC VSS sg13_lv_nmos w=1u l=0.13u
+XMCAS2 GATE VDD CASC VSS sg13_lv_nmos w=1u l=0.13u
+XMCAS3 GATE VDD CASC VSS sg13_lv_nmos w=1u l=0.13u
+XMCAS4 GATE VDD CASC VSS sg13_lv_nmos w=1u l=0.13u
+XMCAS5 GATE VDD CASC VSS sg13_lv_nmos w=1u l=0.13u
+XMCAS6 GATE VDD CASC VSS sg13_lv_nmos w=1u l=0.13u
+XMCAS7 GATE VDD CASC VSS sg13_lv_nmos w=1u l=0.13u
+XMCAS8 GATE VDD CASC VSS sg13_lv_nmos w=1u l=0.13u
 XMOFF1 CASC OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMOFF2 CASC OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMOFF3 CASC OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -46,10 +46,6 @@ XMOFF6 CASC OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMOFF7 CASC OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMOFF8 CASC OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMHOLD CASC PHI_N VSS VSS sg13_lv_nmos w=1u l=0.13u
-
-* Isolated p-wells, their n-rings at VDD
-XISOCAS CASC VDD VSS isolbox w=5u l=6u
-XISOIN BOTTOM VDD VSS isolbox w=4u l=5u
 
 * Estimated wire and well loads
 XCWGATE GATE VSS cparasitic c=4f

@@ -1,8 +1,7 @@
-* Co-simulated SAR logic with the slow-corner delay of each output path
+* Co-simulated SAR logic with a delay element on each output path
 
-* Delays are the kit's slow Liberty (sg13g2_stdcell_slow_1p08V_125C) with estimated loads:
-* 25 fF on CLKC, 10 fF on a DAC bit and 5 fF elsewhere. Each delay element takes 35 ps off
-* its path, because d_cosim adds 10 ps and the output bridge's 50 ps ramp 25 ps to its midpoint.
+* The path models (clkc_path, dac_path, word_path, done_path) come from one of the delay
+* tables, rtl/logic_delays_slow.spice or rtl/logic_delays_fast.spice, which the deck includes.
 * The library is loaded from the run folder as tiadc_cosim.so.
 
 .subckt tiadc_logic_cosim
@@ -23,15 +22,11 @@ ALOGIC [d_clk d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n]
 + z_db_n2 z_db_n3 z_db_n4 z_db_n5 z_db_n6 z_dout0 z_dout1 z_dout2 z_dout3 z_dout4 z_dout5 z_dout6 z_dout7 z_dch z_dvalid z_done_a z_done_b z_cuts0 z_cuts1 z_cuts2 z_cuts3 z_cuts4 z_cuts5 z_cuts6 z_cuts7] logic
 .model logic d_cosim(simulation="./tiadc_cosim.so" delay=10e-12)
 
-* CLKC falls from OUTP or OUTN through nor2_1 and and3_2 (276 ps). It rises from both low
-* through nor2_1, the dlygate4sd1_1 settling delay (241 ps) and and3_2 (415 ps more).
+* CLKC
 ADLY_CLKC_A z_clkc_a p_clkc_a clkc_path
 ADLY_CLKC_B z_clkc_b p_clkc_b clkc_path
-.model clkc_path d_buffer(rise_delay=621e-12 fall_delay=241e-12)
 
-* A DAC bit rises from OUTP or OUTN through the buf_4 that clocks eight flops and dfrbp_1
-* (535 ps). It falls after the rising CLK that starts tracking: buf_8 clock tree, tracking
-* dfrbp_1, nand2_1, and2_1, buf_8 reset tree of 24 flops, dfrbp_1 RESET_B to Q (1417 ps).
+* DAC bits
 ADLY_DA_P0 z_da_p0 p_da_p0 dac_path
 ADLY_DA_P1 z_da_p1 p_da_p1 dac_path
 ADLY_DA_P2 z_da_p2 p_da_p2 dac_path
@@ -60,10 +55,8 @@ ADLY_DB_N3 z_db_n3 p_db_n3 dac_path
 ADLY_DB_N4 z_db_n4 p_db_n4 dac_path
 ADLY_DB_N5 z_db_n5 p_db_n5 dac_path
 ADLY_DB_N6 z_db_n6 p_db_n6 dac_path
-.model dac_path d_buffer(rise_delay=500e-12 fall_delay=1382e-12)
 
-* Output words from the rising CLK: buf_8 clock tree of about 40 flops and dfrbp_1
-* (538 ps rising, 514 ps falling).
+* Output words
 ADLY_DOUT0 z_dout0 p_dout0 word_path
 ADLY_DOUT1 z_dout1 p_dout1 word_path
 ADLY_DOUT2 z_dout2 p_dout2 word_path
@@ -82,13 +75,10 @@ ADLY_CUTS4 z_cuts4 p_cuts4 word_path
 ADLY_CUTS5 z_cuts5 p_cuts5 word_path
 ADLY_CUTS6 z_cuts6 p_cuts6 word_path
 ADLY_CUTS7 z_cuts7 p_cuts7 word_path
-.model word_path d_buffer(rise_delay=503e-12 fall_delay=479e-12)
 
-* DONE rises from OUTP or OUTN through or2_2, the buf_4 that clocks the pointer and dfrbp_1
-* (641 ps). It falls with the clear, as a DAC bit does (1398 ps).
+* DONE
 ADLY_DONE_A z_done_a p_done_a done_path
 ADLY_DONE_B z_done_b p_done_b done_path
-.model done_path d_buffer(rise_delay=606e-12 fall_delay=1363e-12)
 
 ABRIDGE_OUT [p_clkc_a p_clkc_b p_da_p0 p_da_p1 p_da_p2 p_da_p3 p_da_p4 p_da_p5 p_da_p6 p_da_n0 p_da_n1 p_da_n2 p_da_n3 p_da_n4 p_da_n5 p_da_n6 p_db_p0 p_db_p1 p_db_p2 p_db_p3 p_db_p4 p_db_p5 p_db_p6 p_db_n0 p_db_n1
 + p_db_n2 p_db_n3 p_db_n4 p_db_n5 p_db_n6 p_dout0 p_dout1 p_dout2 p_dout3 p_dout4 p_dout5 p_dout6 p_dout7 p_dch p_dvalid p_done_a p_done_b p_cuts0 p_cuts1 p_cuts2 p_cuts3 p_cuts4 p_cuts5 p_cuts6 p_cuts7]
