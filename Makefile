@@ -3,13 +3,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
+PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Cores of each configuration when both run side by side
 JOBS_TIADC ?= 6
 JOBS_SAMPLER ?= 2
 
-.PHONY: all python cosim layout test pytest signoff adc-tt comparator-sweep crossings clean
+.PHONY: all python cosim layout layout-plot symmetry test pytest signoff adc-tt comparator-sweep crossings clean
 
 all: python cosim layout
 
@@ -31,6 +32,14 @@ build/layout/sampler.gds: $(wildcard layout/*.tcl)
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sampler.tcl \
 		> magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
 	@test -f $@ || { cat build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+
+# Extracted capacitance of both channels' skew-setting nets, from a copy with CLKS cut at its driver
+symmetry: layout
+	$(PYTHON) layout/symmetry.py
+
+# Picture of the drawn sampler for the README, doc/sampler_layout.png (needs the klayout module)
+layout-plot: layout
+	$(PYTHON_EXE) layout/render.py
 
 pytest: python
 	$(PYTHON) -m pytest -q tests
@@ -56,6 +65,19 @@ test: pytest signoff
 # The whole converter at typical, printing its figures
 adc-tt: python cosim layout
 	$(SIGNOFF) sim signoff/tiadc.toml adc --corner tt
+
+# Each block's shortest benches at the crossings of sweeps/corners.toml, outside CI.
+# The run folders and their tables (spec/table.md) go under build/crossings.
+CROSSINGS = ss_high_cold,ff_low_hot,ff_high_cold,sf_low_cold,sf_low_hot,fs_low_cold,fs_low_hot,tt_passives_wcs,tt_passives_bcs,ss_passives_bcs,ff_passives_wcs
+CROSSING_ADC ?= ss_high_cold
+JOBS_CROSSINGS ?= 8
+
+crossings: python cosim layout
+	$(SIGNOFF) sim -j $(JOBS_CROSSINGS) sweeps/crossings.toml comparator skew startup stress --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
+	$(SIGNOFF) sim -j $(JOBS_CROSSINGS) sweeps/crossings.toml comparator_offset --corner $(CROSSINGS) --samples 6 --out build/crossings/offset
+	$(SIGNOFF) sim -j $(JOBS_CROSSINGS) sweeps/crossings_sampler.toml sfdr --corner $(CROSSINGS) --out build/crossings/sfdr
+	$(SIGNOFF) sim -j $(JOBS_CROSSINGS) sweeps/crossings.toml adc --corner $(CROSSING_ADC) --out build/crossings/adc
+	@for run in blocks offset sfdr adc; do echo "== $$run"; cat build/crossings/$$run/spec/table.md; done
 
 # Decision time against overdrive at slow_cold, recorded in doc/comparator_overdrive.csv
 comparator-sweep: python

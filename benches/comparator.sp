@@ -1,6 +1,6 @@
 * comparator: decision time at small overdrive, reset time and energy per decision
 
-* Lowest first-decision common mode of the sampler at slow_cold (first_cm_v of the sfdr bench)
+* Lowest first-decision common mode of the sampler at slow_cold (first_cm_v of the stress bench)
 .param vcm=0.557
 .param overdrive_mv=1
 
@@ -71,7 +71,9 @@ if tclk1 < 0 or tclk2 < 0 or tfall1 < 0 or tfall2 < 0
   quit 1
 end
 
-* Input at each rising edge, and outputs in reset
+* Input common mode before the first edge, input at each rising edge, and outputs in reset
+meas tran inp0 find v(inp) at=1n
+meas tran inn0 find v(inn) at=1n
 meas tran inp1 find v(inp) at=$&tclk1
 meas tran inn1 find v(inn) at=$&tclk1
 meas tran inp2 find v(inp) at=$&tclk2
@@ -139,6 +141,8 @@ let reset_ns = (treset - tfall1)*1e9
 print reset_ns
 let energy_fj = -charge*v(vddc)[0]*1e15
 print energy_fj
+let vcm_v = (inp0 + inn0)/2
+print vcm_v
 .endc
 
 .end

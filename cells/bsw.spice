@@ -46,13 +46,6 @@ XMOFF6 CASC OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMOFF7 CASC OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMOFF8 CASC OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMHOLD CASC PHI_N VSS VSS sg13_lv_nmos w=1u l=0.13u
-
-* Estimated wire and well loads
-XCWGATE GATE VSS cparasitic c=4f
-XCWBOOST BOOST VSS cparasitic c=8f
-XCWBOTTOM BOTTOM VSS cparasitic c=30f
-XCWLINK LINK VSS cparasitic c=1f
-XCWCASC CASC VSS cparasitic c=1f
 .ends bsw_side
 
 .subckt bsw VINP VINN TOPP TOPN PHI CLKS VDD VSS
@@ -97,9 +90,4 @@ XN VINN TOPN OFF OFF_LATE ON PHI_N VDD VSS bsw_side
 * Cross-coupled dummies, each drawn as the main switch's eight fingers
 XMDP TOPP VSS VINN VSS sg13_lv_nmos w=3u l=0.13u m=8
 XMDN TOPN VSS VINP VSS sg13_lv_nmos w=3u l=0.13u m=8
-
-* Estimated wire loads
-XCWOFF OFF VSS cparasitic c=4f
-XCWON ON VSS cparasitic c=2f
-XCWLATE OFF_LATE VSS cparasitic c=2f
 .ends bsw

@@ -64,12 +64,4 @@ XPA1 STATE PHI_A_N VDD VSS clkgate_inv wp=1u wn=0.5u
 XPA2 PHI_A_N PHI_A VDD VSS clkgate_inv wp=3u wn=1.5u
 XPB1 TOGGLE PHI_B_N VDD VSS clkgate_inv wp=1u wn=0.5u
 XPB2 PHI_B_N PHI_B VDD VSS clkgate_inv wp=3u wn=1.5u
-
-* Estimated wire loads
-XCWCLKI CLK_I VSS cparasitic c=2f
-XCWCLKSN CLKS_N VSS cparasitic c=3f
-XCWDCLK DCLK VSS cparasitic c=2f
-XCWDCLKN DCLK_N VSS cparasitic c=2f
-XCWPHIA PHI_A VSS cparasitic c=5f
-XCWPHIB PHI_B VSS cparasitic c=5f
 .ends clkgate

@@ -7,8 +7,4 @@
 XGATE CLK RST_N CLKS PHI_A PHI_B VDD VSS clkgate
 XBSWA VINP VINN TOPA_P TOPA_N PHI_A CLKS VDD VSS bsw
 XBSWB VINP VINN TOPB_P TOPB_N PHI_B CLKS VDD VSS bsw
-
-* CLKS wire, one equal branch to each channel
-XCWCLKSA CLKS VSS cparasitic c=10f
-XCWCLKSB CLKS VSS cparasitic c=10f
 .ends sampler

@@ -77,3 +77,28 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - moderate
      - After the per-channel fits, both channels are refitted at one common frequency, and the tester row takes the worst error over several noise seeds.
      - Not built yet: the tester is pending.
+   * - T1
+     - Priced from the first landing's runs, with 28 % more for the extracted sampler, the planned benches come to about 410 CPU minutes (56 minutes on 8 cores), and a slow-corner adc run on the extracted sampler passes its 20-minute limit.
+     - serious
+     - The offset row runs at two corners, every fault is aimed at one run, both configurations run side by side (``make signoff``), and the adc bench's limit follows its extracted run.
+     - The README's CI table, from the CI run of this landing.
+   * - T2
+     - A parameter set of the model built from a two-ramp transient, an offset search and a sampled sine costs 2 to 3 CPU minutes, so the model bench's 80 sets cost 150 to 250.
+     - serious
+     - One ngspice session a set, the offset by bisection with ``alterparam``, the nonlinearity from a DC sweep of the switch, the noise from ``.noise``.
+     - Not built yet: the model is pending. The ``comparator_offset`` bench already finds the offset by bisection inside one run.
+   * - T3
+     - At reltol 1e-4 the sfdr figures are 85 to 97 dBc and the simulator's own spurs sit near 93 dBc, so no tolerance judged against the figure can be met.
+     - serious
+     - The sfdr bench stays at reltol 1e-3, 24 dB under the 54 dBc limit. The 1e-4 and 1e-5 figures are recorded once outside CI. The layout fault is aimed at nominal skew at tt, one run.
+     - ``sfdr`` bench of ``signoff/sampler.toml``; the tighter runs in the README.
+   * - T4
+     - Once the sampler is drawn every bench simulates its extraction, so a slip in ``bsw.spice`` or ``clkgate.spice`` moves no figure and only LVS sees it.
+     - serious
+     - Circuit faults go into ``cdac.spice`` or ``comparator.spice``.
+     - The ``comparator_tail_width`` fault (tail switch typed 0.8 um), caught by ``comparator_delay`` at slow_cold.
+   * - T5
+     - Magic's SG13G2 extraction has no isolbox device, and the kit's KLayout LVS deck gives no net capacitance, so the cascodes and bottom-plate switches in isolated p-wells could not be extracted.
+     - serious
+     - Those devices return to the substrate. The cascodes' drain junction and the bottom-plate switch's inverted gate go above 1.6 V to bulk and are recorded exceptions beside the main switch's gate to bulk.
+     - ``stress`` bench prints the exceptions under their own names and holds every other pair to 1.6 V. LVS and extraction of the sampler in ``signoff/sampler.toml``.

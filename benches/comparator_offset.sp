@@ -1,0 +1,92 @@
+* comparator_offset: input-referred offset at the first-decision common mode
+
+* Lowest first-decision common mode of the sampler at slow_cold (first_cm_v of the stress bench)
+.param vcm=0.557
+
+* Differential input, moved by the search below
+.param vdiff=0
+
+* One LSB of the converter, 1.0 V / 256 differential
+.param lsb=3.90625m
+.csparam lsb={lsb}
+
+VDDC vddc 0 {vdd}
+VDDL vddl 0 {vdd}
+VSS vss 0 0
+
+* DAC top plates, 0.56 pF each, half to ground and half to a bottom plate held by its driver.
+* The bias resistors only set the operating point, so the top plates float during the decision
+* and take the comparator's kickback as in the converter.
+VSRCP srcp 0 {vcm + vdiff/2}
+VSRCN srcn 0 {vcm - vdiff/2}
+RBIASP srcp inp 10meg
+RBIASN srcn inn 10meg
+XCFIXP inp vss cap_cmim w=13.65u l=13.65u
+XCFIXN inn vss cap_cmim w=13.65u l=13.65u
+XCDACP inp botp cap_cmim w=13.65u l=13.65u
+XCDACN inn botn cap_cmim w=13.65u l=13.65u
+RBOTP botp vss 100
+RBOTN botn vss 100
+
+* One CLKC pulse from a logic output stage, driven by a 50 ohm source with 50 ps edges.
+* The 3 ns high time lets an overdrive of 0.01 LSB decide at slow_cold.
+VCLK clksrc 0 pulse({vdd} 0 0.5n 50p 50p 3n 10n)
+RCLK clksrc clkin 50
+XMDP clkc clkin vddl vddl sg13_lv_pmos w=4.48u l=0.13u ng=4
+XMDN clkc clkin vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4
+
+XDUT inp inn clkc outp outn vddc vss comparator
+
+* Output loads: a logic input and the bridge's wire each
+XCLP outp vss cparasitic c=2.5f
+XCLN outn vss cparasitic c=2.5f
+XCWP outp vss cparasitic c=2f
+XCWN outn vss cparasitic c=2f
+
+.control
+save v(outp) v(outn) v(inp) v(inn) v(vddc)
+
+* Bisection over +-32 LSB in 11 steps, to 0.03 LSB. The bounds live in the constant plot,
+* because each transient makes a new current plot. They sit 0.01 LSB off centre so that no
+* step lands on exactly zero input, where a comparator without mismatch stays metastable.
+setplot const
+let lower = -32.01*lsb
+let upper = 31.99*lsb
+let step = 0
+let vcm_applied = 0
+while step < 11
+  let middle = (lower + upper)/2
+  alterparam vdiff = $&middle
+  reset
+  tran 5p 3.6n
+  let vhalf = v(vddc)[0]/2
+  meas tran final_p find v(outp) at=3.5n
+  meas tran final_n find v(outn) at=3.5n
+  meas tran start_p find v(inp) at=0.4n
+  meas tran start_n find v(inn) at=0.4n
+  if final_p > vhalf and final_n < vhalf
+    let const.upper = const.middle
+  else
+    if final_n > vhalf and final_p < vhalf
+      let const.lower = const.middle
+    else
+      echo "Error: no single output rose by the end of CLKC's high phase"
+      quit 1
+    end
+  end
+  let const.vcm_applied = (start_p + start_n)/2
+  let const.step = const.step + 1
+  setplot const
+end
+
+if lower <= -32.01*lsb or upper >= 31.99*lsb
+  echo "Error: the offset lies outside the search range of 32 LSB"
+  quit 1
+end
+let offset_lsb = (lower + upper)/2/lsb
+print offset_lsb
+let vcm_v = vcm_applied
+print vcm_v
+.endc
+
+.end

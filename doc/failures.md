@@ -12,7 +12,19 @@ The first co-simulation model carried each path's delay inside Verilator (compil
 
 ## Boosted-node devices over 1.6 V to bulk
 
-The cascode of R3 fixes the drain-to-source and drain-to-gate voltages of the gate pull-downs, but with their bodies at VSS the cascode's drain to bulk and the bottom-plate switch's gate to bulk still reached about 2 V while tracking 0.85 V. Both now sit in the kit's isolated p-wells (isolbox), the cascode with its body at its source and the bottom-plate switch with its body on the bottom plate. The main switch's gate to bulk is the one pair above 1.6 V, as recorded (sfdr bench: vmax_bsw_v 1.41 V at tt, 1.45 V at slow_cold, 1.49 V at fast_hot).
+The cascode of R3 fixes the drain-to-source and drain-to-gate voltages of the gate pull-downs, but with their bodies at VSS the cascode's drain to bulk and the bottom-plate switch's gate to bulk still reached about 2 V while tracking 0.85 V. Both were first put in the kit's isolated p-wells (isolbox), the cascode with its body at its source and the bottom-plate switch with its body on the bottom plate. Magic's SG13G2 extraction has no isolbox device, so the drawn sampler could not be extracted with them. They are back on the substrate, and the cascodes' drain junction and the bottom-plate switch's inverted gate are recorded exceptions beside the main switch's gate to bulk. The stress bench prints them apart (1.96 V at fast_hot on the extracted sampler) and holds every other pair to 1.6 V (1.56 V at fast_hot).
+
+## Offset bench metastable at zero input
+
+The nominal comparator_offset run at slow_cold failed because the bisection's first step was exactly 0 V, and a comparator without mismatch stayed metastable through its 3 ns window. The search bounds now sit 0.01 LSB off centre, so no step lands on zero.
+
+## Comparator common mode read high at the clock edge
+
+The comparator bench first read its common mode at the CLKC edge and got 0.559 V against the applied 0.557 V, because the rising CLKC kicks both floating inputs up. It now reads the inputs at 1 ns, before the first edge.
+
+## Skew sigma grew on the extracted sampler
+
+Extraction raised the skew sigma at slow_hot from 0.53 ps on the schematic (bodies at VSS, no wire loads in the clock gate) to 0.89 ps, and mean plus 3 sigma from 1.74 to 2.83 ps. The extracted OFF net carries 30 fF against the schematic's estimate of 4 fF and CLKS about 66 fF against 20 fF, so the select edge is slower and every device's mismatch moves the instant more. The row still holds, with 0.17 ps of margin at slow_hot.
 
 ## Pedestal grew when the bottom plate was pulled down at the edge
 
@@ -21,3 +33,23 @@ Pulling the bootstrap capacitor's bottom plate to ground on the sampling edge dr
 ## Skew failed at slow_cold from length mismatch
 
 The kit gives every MOS instance a length error of about 2 nm whatever its width, about 1.5 % of drive at 0.13 um. On the sampling edge the NAND's PMOS alone gave 0.8 ps sigma of skew, and the skew row read 3.02 ps at slow_cold. Splitting the NAND PMOS, the pull-down and the cascode into 1 um instances, and sharpening CLKS, brought it to 1.96 ps (skew bench, 20 samples).
+
+## Layout of the switch pair: opens and shorts found by LVS
+
+The first extractions of the `bsw` layout found three connection faults. A substrate-tie strip in the inverter row overlapped the ON inverter's gate contact, which shorted OFF to VSS and extracted a false thick-oxide device. The ties under the device rows reached VSS only through the substrate. The GATE rail under the main switches ended 25 nm short of the last cascode's via and left it floating. The tie was moved 0.45 um down, the row ties got Metal3 links to the VSS trunk, and the rail was extended.
+
+## Layout of the switch pair: DRC at minimum-size contacts
+
+Without gate vias, the generator's bare gate contacts carry 0.26 x 0.16 um of Metal1, under the 0.09 um^2 minimum area, and Via1 pads 0.2 um wide on 0.2 um rails left short corner enclosures and 25 nm notches. Each gate contact now gets a 0.6 um Metal1 patch, the rails are 0.3 um tall with their vias inside, and the Metal2 bar over CASC moved 0.1 um off the VSS strips.
+
+## Clock gate: devices off grid from integer division
+
+The first clock gate extracted with shorts in most rows. Tcl's `$w / 2` divides integers when a width is written as a whole number, so a 3 um device was placed 0.5 um off and its drain diffusion merged with the n-tap strip. Widths are now made doubles before any arithmetic.
+
+## Clock gate: the generator's own narrow devices fail DRC
+
+At 0.3 um width the kit's MOS generator puts the gate contact's Metal1 within 0.18 um of the drain's (M1.b) and the two Via1 within 0.22 um (V1.b), and its pads are under minimum area. Devices under 0.45 um wide are now drawn without gate vias and with the poly contact moved out (`gate_to_polycont 0.26`), with pads of our own at minimum area.
+
+## CLKS branches cannot be told apart in an RC extraction
+
+Magic's RC extraction spread the 65 fF of CLKS evenly over four nodes, so its pieces say nothing about which channel's branch holds the capacitance. The symmetry figure now comes from a variant of the layout with CLKS cut at the driver's axis, extracted under build/symmetry.
