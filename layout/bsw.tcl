@@ -5,6 +5,9 @@ namespace eval bsw {
     variable xrows 26.2
     variable xsel 5.2
     variable right 48.5
+    variable yswitch 8.4
+    variable band 1.2
+    variable topwidth 0.4
 }
 
 # Drawing helpers, all in um
@@ -58,10 +61,10 @@ proc bsw::tap {kind x1 y1 x2 y2} {
 }
 
 # One finger from the kit's generator, centred on x y; gates contacted at both ends
-proc bsw::device {type name w l x y} {
+proc bsw::device {type name w l x y args} {
     box 0um 0um 0um 0um
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 \
-        topc 1 botc 1 viagate 0
+        topc 1 botc 1 viagate 0 {*}$args
     select cell $name
     set area [box values]
     set cx [expr {([lindex $area 0] + [lindex $area 2]) / 2.0}]
@@ -276,6 +279,9 @@ proc bsw::draw_side {s} {
     variable pitch
     variable xrows
     variable right
+    variable yswitch
+    variable band
+    variable topwidth
     if {$s > 0} {
         set side XP
         set cross XMDP
@@ -285,7 +291,7 @@ proc bsw::draw_side {s} {
     }
     set va [expr {$s * 2.6}]
     set vb [expr {$s * 5.0}]
-    set vc [expr {$s * 8.4}]
+    set vc [expr {$s * $yswitch}]
 
     # VSS tie strip between the axis and the pull-downs
     tap p [expr {$xrows - 1.75}] [expr {$s * 0.65}] [expr {$xrows + 17 * $pitch + 0.4}] [expr {$s * 0.95}]
@@ -345,7 +351,18 @@ proc bsw::draw_side {s} {
     hwire metal3 [expr {$s * 3.8}] 1.1 [expr {$xvdd + 0.15}]
     via via2 1.25 [expr {$s * 3.8}]
 
-    # Main switch and the cross-coupled dummy switch, with a dummy at each end
+    # Main switch and the cross-coupled dummy switch, with a dummy at each end. Each strip
+    # gets metal2 only under its own band, so that TOP and the inputs face each other in
+    # metal2 as little as they can. The generator puts the drain on the left, and a negative
+    # via coverage starts at the top end. Below 25 % the metal2 is under its minimum area.
+    set cover 25
+    if {$s > 0} {
+        set own -$cover
+        set other +$cover
+    } else {
+        set own +$cover
+        set other -$cover
+    }
     for {set j 0} {$j <= 17} {incr j} {
         set x [expr {$xrows + $j * $pitch}]
         if {$j == 0 || $j == 17} {
@@ -354,15 +371,17 @@ proc bsw::draw_side {s} {
             continue
         }
         if {$j <= 8} {
-            device nmos ${side}_XMS$j 3 0.13 $x $vc
+            device nmos ${side}_XMS$j 3 0.13 $x $vc viadrn $cover viasrc $own
             gate $x $vc 3 [expr {-$s}] [expr {$s * 6.3}]
-            via via2 [strip_x $x 0.13 1] $vc 0.2 0.3
+            via via2 [strip_x $x 0.13 -1] $vc 0.2 0.3
+            via via2 [strip_x $x 0.13 1] [expr {$vc + $s * $band}] 0.2 0.3
         } else {
-            device nmos ${cross}[expr {$j - 8}] 3 0.13 $x $vc
-            via via2 [strip_x $x 0.13 1] [expr {$vc - $s * 0.95}] 0.2 0.3
+            # drawn as the main finger's mirror, so that every TOP strip faces both inputs alike
+            device nmos ${cross}[expr {$j - 8}] 3 0.13 $x $vc viadrn $other viasrc $cover
+            via via2 [strip_x $x 0.13 -1] [expr {$vc - $s * $band}] 0.2 0.3
+            via via2 [strip_x $x 0.13 1] $vc 0.2 0.3
         }
         gate $x $vc 3 $s [expr {$s * 10.5}]
-        via via2 [strip_x $x 0.13 -1] [expr {$vc + $s * 0.95}] 0.2 0.3
     }
     set xfirst [expr {$xrows + $pitch - 0.13}]
     set xlast [expr {$xrows + 8 * $pitch + 0.13}]
@@ -378,10 +397,11 @@ proc bsw::draw_side {s} {
     tap p [expr {$xrows + 10.2}] [expr {$s * 11.0}] [expr {$xend + 0.4}] [expr {$s * 11.3}]
     gate $xend $vc 3 $s [expr {$s * 10.5}]
 
-    # TOP, own input and cross input bands
-    hwire metal3 [expr {$vc + $s * 0.95}] [expr {$xrows + $pitch - 0.4}] $right 0.5
-    hwire metal3 $vc [expr {$xrows + $pitch}] [expr {$right - 0.5}] 0.5
-    hwire metal3 [expr {$vc - $s * 0.95}] [expr {$xrows + 9 * $pitch}] [expr {$right - 0.5}] 0.5
+    # TOP band between the own and the cross input bands, all three over the whole row
+    set xband [expr {$xrows + $pitch - 0.4}]
+    hwire metal3 $vc $xband $right $topwidth
+    hwire metal3 [expr {$vc + $s * $band}] $xband [expr {$right - 0.5}] 0.5
+    hwire metal3 [expr {$vc - $s * $band}] $xband [expr {$right - 0.5}] 0.5
 
     draw_boost $s $side
 }
@@ -505,8 +525,9 @@ proc draw_bsw {} {
     bsw::rect metal2 1.0 -40.6 1.5 40.6
     set vinp [expr {$right - 2.1}]
     set vinn [expr {$right - 0.9}]
-    bsw::vwire metal2 $vinp -8.9 43.0 0.8
-    bsw::vwire metal2 $vinn -8.9 43.0 0.8
+    set bottom [expr {-$bsw::yswitch - $bsw::band - 0.5}]
+    bsw::vwire metal2 $vinp $bottom 43.0 0.8
+    bsw::vwire metal2 $vinn $bottom 43.0 0.8
     foreach s {1 -1} {
         bsw::hwire metal3 [expr {$s * 39.0}] 0 $right 0.8
         bsw::hwire metal3 [expr {$s * 40.2}] 0 $right 0.8
@@ -515,20 +536,23 @@ proc draw_bsw {} {
     }
     bsw::hwire metal3 41.4 0 $right 0.8
     bsw::hwire metal3 42.6 0 $right 0.8
-    foreach y {41.4 8.4 -7.45} {
+    set own [expr {$bsw::yswitch + $bsw::band}]
+    set cross [expr {$bsw::yswitch - $bsw::band}]
+    foreach y [list 41.4 $own [expr {-$cross}]] {
         bsw::via via2 $vinp $y 0.6 0.3
     }
-    foreach y {42.6 7.45 -8.4} {
+    foreach y [list 42.6 $cross [expr {-$own}]] {
         bsw::via via2 $vinn $y 0.6 0.3
     }
 
     # Ports
     set ::bsw_pins [dict create]
+    set half [expr {$bsw::topwidth / 2.0}]
     foreach {name layer x1 y1 x2 y2} [list \
         VINP metal3 0 41.0 $right 41.8 \
         VINN metal3 0 42.2 $right 43.0 \
-        TOPP metal3 [expr {$right - 0.5}] 9.1 $right 9.6 \
-        TOPN metal3 [expr {$right - 0.5}] -9.6 $right -9.1 \
+        TOPP metal3 [expr {$right - 0.5}] [expr {$bsw::yswitch - $half}] $right [expr {$bsw::yswitch + $half}] \
+        TOPN metal3 [expr {$right - 0.5}] [expr {-$bsw::yswitch - $half}] $right [expr {-$bsw::yswitch + $half}] \
         CLKS metal3 0 -0.15 0.3 0.15 \
         PHI metal3 0 2.55 0.3 2.85 \
         VSS metal3 0 38.6 0.3 39.4 \

@@ -53,3 +53,11 @@ At 0.3 um width the kit's MOS generator puts the gate contact's Metal1 within 0.
 ## CLKS branches cannot be told apart in an RC extraction
 
 Magic's RC extraction spread the 65 fF of CLKS evenly over four nodes, so its pieces say nothing about which channel's branch holds the capacitance. The symmetry figure now comes from a variant of the layout with CLKS cut at the driver's axis, extracted under build/symmetry.
+
+## Hold nodes coupled to their own input through the wiring
+
+On the first extracted sampler each top plate coupled about 2.9 fF more to its own input than to the other one (15.9 against 13.1 fF), because the TOP band ran beside the own input's band, that band also crossed the dummies' TOP strips, and the dummy fingers were not drawn as mirrors of the main ones. While a channel converts, the input keeps moving, so about 0.5 % of its change reached the held differential value. The whole converter fell from 49.0 to 46.6 dB at slow_cold and to 47.5 dB at slow_hot. The dummies are now mirrors of the main fingers, the TOP band runs between two full-length input bands, and the switch strips carry Metal2 only under their own band. Both couplings are now 7.42 fF, within 0.005 fF, and the slow_hot run gives 51.0 dB.
+
+## Input fingers left open after the bands moved
+
+Moving the bands left the N side's own-input band below the ends of the input trunks, so four VINN fingers were open and LVS failed. The kit's MOS generator also puts the drain on the left and anchors a negative via coverage at the top end, and reading that backwards put Metal2 at the wrong strip ends. The trunks now reach the band, the coverage settings follow the generator's convention, and 25 % coverage keeps every Metal2 patch above its minimum area.
