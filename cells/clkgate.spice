@@ -44,24 +44,24 @@ XGATE CLK_I RST_G CLKS_N VDD VSS clkgate_nand wp=10u wn=10u
 XDRV CLKS_N CLKS VDD VSS clkgate_inv wp=32u wn=16u
 
 * Divider clock: the falling CLK, delayed so that the selects change well after CLKS has fallen
-XDLY1 CLK_I DLY1 VDD VSS clkgate_inv wp=0.6u wn=0.3u l=0.5u
-XDLY2 DLY1 DLY2 VDD VSS clkgate_inv wp=0.6u wn=0.3u l=0.5u
-XDLY3 DLY2 DCLK VDD VSS clkgate_inv wp=1u wn=0.5u
-XDLY4 DCLK DCLK_N VDD VSS clkgate_inv wp=1u wn=0.5u
+XDLY1 CLK_I DLY1 VDD VSS clkgate_inv wp=0.6u wn=0.3u $ minimum length, because the drawn wiring now supplies the delay
+XDLY2 DLY1 DLY2 VDD VSS clkgate_inv wp=0.6u wn=0.3u $ as XDLY1
+XDLY3 DLY2 DCLK VDD VSS clkgate_inv wp=2u wn=1u $ DCLK carries 11 fF of wire
+XDLY4 DCLK DCLK_N VDD VSS clkgate_inv wp=2u wn=1u $ DCLK_N carries 10 fF of wire
 
 * Toggle flip-flop on the rising DCLK, cleared to PHI_A low
 XTG1 TOGGLE MASTER DCLK_N DCLK VDD VSS clkgate_tg
-XMNAND MASTER RST_I MASTER_N VDD VSS clkgate_nand wp=1u wn=1u
+XMNAND MASTER RST_I MASTER_N VDD VSS clkgate_nand wp=2u wn=2u $ MASTER_N crosses the cell and charges SLAVE
 XMFB MASTER_N MASTER_FB VDD VSS clkgate_inv wp=0.5u wn=0.3u
 XTG2 MASTER_FB MASTER DCLK DCLK_N VDD VSS clkgate_tg
 XTG3 MASTER_N SLAVE DCLK DCLK_N VDD VSS clkgate_tg
-XSNOR SLAVE RST STATE VDD VSS clkgate_nor wp=2u wn=0.5u
-XSFB STATE TOGGLE VDD VSS clkgate_inv wp=1u wn=0.5u
+XSNOR SLAVE RST STATE VDD VSS clkgate_nor wp=3u wn=1u $ STATE carries 12 fF of wire
+XSFB STATE TOGGLE VDD VSS clkgate_inv wp=2u wn=1u $ TOGGLE carries 17 fF of wire
 XTG4 TOGGLE SLAVE DCLK_N DCLK VDD VSS clkgate_tg
 
 * Select drivers
 XPA1 STATE PHI_A_N VDD VSS clkgate_inv wp=1u wn=0.5u
 XPA2 PHI_A_N PHI_A VDD VSS clkgate_inv wp=3u wn=1.5u
-XPB1 TOGGLE PHI_B_N VDD VSS clkgate_inv wp=1u wn=0.5u
+XPB1 TOGGLE PHI_B_N VDD VSS clkgate_inv wp=2u wn=1u $ PHI_B crosses the cell, so its path needs the speed
 XPB2 PHI_B_N PHI_B VDD VSS clkgate_inv wp=3u wn=1.5u
 .ends clkgate

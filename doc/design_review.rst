@@ -25,8 +25,8 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R3
      - While tracking 0.85 V the boosted gate reaches about 2 V, and the pull-downs would see up to 2 V across drain and gate.
      - serious
-     - An NMOS cascode with its gate at VDD sits above both pull-downs. The cascode and the bottom-plate switch sit in isolated p-wells, so that their junctions stay within 1.6 V too. The main switch's gate-to-bulk while on is the one recorded exception.
-     - ``sfdr`` bench prints ``vmax_bsw_v``, the largest terminal-pair voltage of any bsw device, at every corner.
+     - An NMOS cascode with its gate at VDD sits above both pull-downs. The main switch's and the bottom-plate switch's gate to bulk and the cascode's drain junction are the recorded exceptions (see T5).
+     - ``stress`` bench at every corner: ``vmax_pair_v`` over every terminal pair derived from the netlist, held to 1.6 V, with the exceptions printed apart.
    * - R4
      - Sampling one slow ramp 10 ns apart reads any pedestal difference between the channels as skew.
      - serious
@@ -36,7 +36,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The skew budget was that of one switch, while the row judges the difference of two.
      - serious
      - 0.45 ps for one bsw, 0.64 ps for the difference, 2.4 ps with the mean.
-     - ``skew`` bench prints each channel's sampling instant as well as the difference, over 20 mismatch samples.
+     - ``skew`` bench prints each channel's sampling instant and pedestal as well as the difference, over 20 mismatch samples on the extracted sampler.
    * - R6
      - The last three decisions always see residues of a few mV, so they are always slow.
      - moderate
@@ -46,7 +46,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - Charge injection pulls both top plates down by 15 to 20 mV, so the first decision is made below the comparator bench's common mode.
      - moderate
      - The comparator bench runs at the lowest first-decision common mode that the sampler shows at slow_cold.
-     - ``sfdr`` bench prints ``first_cm_v`` (0.557 V at slow_cold, 40 to 60 mV below 0.6 V rather than the 15 to 20 mV expected). The comparator deck runs at 0.557 V.
+     - ``stress`` bench prints ``first_cm_v`` (0.565 V at slow_cold on the extracted sampler). The comparator decks print the common mode they use (0.557 V), and a goal keeps it at or below ``first_cm_v`` at slow_cold.
    * - R8
      - Reset is released on the edge that clocks the divider, so one channel can start converting a top plate that never tracked.
      - moderate
@@ -60,8 +60,8 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R10
      - The circuit fault that must move a model figure reruns the 20-sample sndr row at four corners.
      - moderate
-     - Each fault is priced by the runs of its row, and the layout fault is aimed at sfdr.
-     - Not built yet: the planted faults are pending. The README's CI section records each bench's CPU minutes.
+     - Each fault is priced by the runs of its row. The layout fault is aimed at nominal skew at tt and the comparator fault at comparator_delay at slow_cold, one run each.
+     - ``off_shield_side`` and ``comparator_tail_width`` faults. The model's and the logic's faults are pending. The README's CI section records each bench's CPU minutes.
    * - S1
      - At fast_hot the logic may give the DAC about 0.1 ns to settle, and no run compares the fast logic's delay with the DAC's settling or the comparator's reset.
      - serious
@@ -102,3 +102,18 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - Those devices return to the substrate. The cascodes' drain junction and the bottom-plate switch's inverted gate go above 1.6 V to bulk and are recorded exceptions beside the main switch's gate to bulk.
      - ``stress`` bench prints the exceptions under their own names and holds every other pair to 1.6 V. LVS and extraction of the sampler in ``signoff/sampler.toml``.
+   * - E1
+     - Found on the first extracted sampler: each top plate coupled 2.9 fF more to its own input than to the other through the wiring, so about 0.5 % of the input's change during a conversion reached the held value. The whole converter fell to 46.6 dB at slow_cold.
+     - serious
+     - The switch pair's dummies are drawn as mirrors of the main fingers and the TOP band runs between both input bands, which balances the couplings to within 0.005 fF.
+     - ``adc`` bench's function rows at every corner, on the extracted sampler.
+   * - E2
+     - Found on the first extracted sampler: the clock gate's wiring on the divider's nets delayed the select's fall from 1.05 to 2.37 ns after the CLK edge at slow_hot, which took 1.3 ns from every conversion and left 0.3 ns to the 15 ns deadline.
+     - serious
+     - The divider's latch, delay chain and select drivers sit together in the clock gate, and seven of its drivers were resized. The select falls 1.24 to 1.33 ns after CLK at slow_hot and still 0.35 ns after CLKS at ff, 1.32 V and -40 C.
+     - ``adc`` bench's conversion_time and cut_conversions rows at every corner.
+   * - E3
+     - Extraction raised the skew sigma at slow_hot from 0.53 to 0.89 ps, because the select nets carry several times the wire load that the schematic estimated. Mean plus 3 sigma rose from 1.74 to 2.83 ps, close to the 3 ps row.
+     - moderate
+     - None yet. The row holds at every corner, and the layout fault shows that a one-sided load of 13 fF on OFF moves a channel by 5 ps.
+     - ``skew`` bench, 20 samples at four corners on the extracted sampler.

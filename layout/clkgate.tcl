@@ -13,23 +13,27 @@ namespace eval clkgate {
     # PMOS row under the VDD rail, NMOS row over the VSS rail, one column for each finger.
     # A device is {name w l left gate right}, and "-" leaves its row empty in that column.
     # XDRV is split into mirrored halves about "axis", the middle of the cell.
+    #
+    # The divider's slave side, its select drivers and the delay chain sit together left of
+    # the CLKS gate, so that DCLK, DCLK_N, TOGGLE and STATE stay short. The master latch does
+    # not fit there. It sits right of the gate, and MASTER, MASTER_N and MASTER_FB cross the
+    # cell, which they can afford because they settle while CLK is high.
     variable columns {
         {{XPA2_P 3 0.13 PHI_A PHI_A_N VDD} {XPA2_N 1.5 0.13 PHI_A PHI_A_N VSS}}
         {{XPA1_P 1 0.13 PHI_A_N STATE VDD} {XPA1_N 0.5 0.13 PHI_A_N STATE VSS}}
-        {{XSFB_P 1 0.13 TOGGLE STATE VDD} {XSFB_N 0.5 0.13 TOGGLE STATE VSS}}
-        {{XSNOR_PA 2 0.13 VDD SLAVE SNOR_MID} {XSNOR_NA 0.5 0.13 STATE SLAVE VSS}}
-        {{XSNOR_PB 2 0.13 STATE RST SNOR_MID} {XSNOR_NB 0.5 0.13 STATE RST VSS}}
-        {{XTG4_P 1 0.13 TOGGLE DCLK SLAVE} -}
-        {- {XTG4_N 0.5 0.13 TOGGLE DCLK_N SLAVE}}
-        {{XTG3_P 1 0.13 MASTER_N DCLK_N SLAVE} -}
-        {- {XTG3_N 0.5 0.13 MASTER_N DCLK SLAVE}}
-        {{XMFB_P 0.5 0.13 MASTER_FB MASTER_N VDD} {XMFB_N 0.3 0.13 MASTER_FB MASTER_N VSS}}
-        {{XTG2_P 1 0.13 MASTER_FB DCLK_N MASTER} -}
-        {- {XTG2_N 0.5 0.13 MASTER_FB DCLK MASTER}}
-        {{XMNAND_PA 1 0.13 MASTER_N MASTER VDD} {XMNAND_NA 1 0.13 MASTER_N MASTER MNAND_MID}}
-        {{XMNAND_PB 1 0.13 MASTER_N RST_I VDD} {XMNAND_NB 1 0.13 VSS RST_I MNAND_MID}}
-        {{XTG1_P 1 0.13 TOGGLE DCLK MASTER} -}
-        {- {XTG1_N 0.5 0.13 TOGGLE DCLK_N MASTER}}
+        {{XSNOR_PA 3 0.13 VDD SLAVE SNOR_MID} {XSNOR_NA 1 0.13 STATE SLAVE VSS}}
+        {{XSNOR_PB 3 0.13 STATE RST SNOR_MID} {XSNOR_NB 1 0.13 STATE RST VSS}}
+        {{XSFB_P 2 0.13 TOGGLE STATE VDD} {XSFB_N 1 0.13 TOGGLE STATE VSS}}
+        {{XPB1_P 2 0.13 PHI_B_N TOGGLE VDD} {XPB1_N 1 0.13 PHI_B_N TOGGLE VSS}}
+        {{XPB2_P 3 0.13 PHI_B PHI_B_N VDD} {XPB2_N 1.5 0.13 PHI_B PHI_B_N VSS}}
+        {{XTG4_P 1 0.13 TOGGLE DCLK SLAVE} {XTG4_N 0.5 0.13 TOGGLE DCLK_N SLAVE}}
+        {{XTG1_P 1 0.13 TOGGLE DCLK MASTER} {XTG1_N 0.5 0.13 TOGGLE DCLK_N MASTER}}
+        {{XTG3_P 1 0.13 MASTER_N DCLK_N SLAVE} {XTG3_N 0.5 0.13 MASTER_N DCLK SLAVE}}
+        {{XTG2_P 1 0.13 MASTER_FB DCLK_N MASTER} {XTG2_N 0.5 0.13 MASTER_FB DCLK MASTER}}
+        {{XDLY4_P 2 0.13 DCLK_N DCLK VDD} {XDLY4_N 1 0.13 DCLK_N DCLK VSS}}
+        {{XDLY3_P 2 0.13 DCLK DLY2 VDD} {XDLY3_N 1 0.13 DCLK DLY2 VSS}}
+        {{XDLY2_P 0.6 0.13 DLY2 DLY1 VDD} {XDLY2_N 0.3 0.13 DLY2 DLY1 VSS}}
+        {{XDLY1_P 0.6 0.13 DLY1 CLK_I VDD} {XDLY1_N 0.3 0.13 DLY1 CLK_I VSS}}
         {{XGATE_PA1 2.5 0.13 CLKS_N CLK_I VDD} {XGATE_NA1 2.5 0.13 CLKS_N CLK_I GATE_MID}}
         {{XGATE_PB1 2.5 0.13 CLKS_N RST_G VDD} {XGATE_NB1 2.5 0.13 VSS RST_G GATE_MID}}
         {{XGATE_PA2 2.5 0.13 CLKS_N CLK_I VDD} {XGATE_NA2 2.5 0.13 CLKS_N CLK_I GATE_MID}}
@@ -49,6 +53,9 @@ namespace eval clkgate {
         {{XGATE_PA3 2.5 0.13 VDD CLK_I CLKS_N} {XGATE_NA3 2.5 0.13 GATE_MID CLK_I CLKS_N}}
         {{XGATE_PB4 2.5 0.13 VDD RST_G CLKS_N} {XGATE_NB4 2.5 0.13 GATE_MID RST_G VSS}}
         {{XGATE_PA4 2.5 0.13 VDD CLK_I CLKS_N} {XGATE_NA4 2.5 0.13 GATE_MID CLK_I CLKS_N}}
+        {{XMFB_P 0.5 0.13 MASTER_FB MASTER_N VDD} {XMFB_N 0.3 0.13 MASTER_FB MASTER_N VSS}}
+        {{XMNAND_PA 2 0.13 MASTER_N MASTER VDD} {XMNAND_NA 2 0.13 MASTER_N MASTER MNAND_MID}}
+        {{XMNAND_PB 2 0.13 MASTER_N RST_I VDD} {XMNAND_NB 2 0.13 VSS RST_I MNAND_MID}}
         {{XBUF2_P1 3 0.13 CLK_I CLK_N VDD} {XBUF2_N1 1.5 0.13 CLK_I CLK_N VSS}}
         {{XBUF2_P2 3 0.13 CLK_I CLK_N VDD} {XBUF2_N2 1.5 0.13 CLK_I CLK_N VSS}}
         {{XBUF1_P 2 0.13 CLK_N CLK VDD} {XBUF1_N 1 0.13 CLK_N CLK VSS}}
@@ -58,20 +65,22 @@ namespace eval clkgate {
         {{XRST2_P 2 0.13 RST_I RST VDD} {XRST2_N 1 0.13 RST_I RST VSS}}
         {{XRST3_P 0.5 0.4 RST_D RST_I VDD} {XRST3_N 0.3 0.4 RST_D RST_I VSS}}
         {{XRST4_P 1 0.4 RST_G RST_D VDD} {XRST4_N 0.5 0.4 RST_G RST_D VSS}}
-        {{XDLY1_P 0.6 0.5 DLY1 CLK_I VDD} {XDLY1_N 0.3 0.5 DLY1 CLK_I VSS}}
-        {{XDLY2_P 0.6 0.5 DLY2 DLY1 VDD} {XDLY2_N 0.3 0.5 DLY2 DLY1 VSS}}
-        {{XDLY3_P 1 0.13 DCLK DLY2 VDD} {XDLY3_N 0.5 0.13 DCLK DLY2 VSS}}
-        {{XDLY4_P 1 0.13 DCLK_N DCLK VDD} {XDLY4_N 0.5 0.13 DCLK_N DCLK VSS}}
-        {{XPB1_P 1 0.13 PHI_B_N TOGGLE VDD} {XPB1_N 0.5 0.13 PHI_B_N TOGGLE VSS}}
-        {{XPB2_P 3 0.13 PHI_B PHI_B_N VDD} {XPB2_N 1.5 0.13 PHI_B PHI_B_N VSS}}
     }
 
-    # Metal2 tracks between the rows, one a net, from the bottom up. Gates come down to
-    # them on Metal1 and drains on Metal3, and rail terminals go out to their rail on Metal1.
+    # The cell keeps a fixed width, because the CLKS wire spans it and its load sets the
+    # slope of the sampling edge.
+    variable half_width 31.9
+
+    # Metal2 tracks between the rows, from the bottom up. Gates come down to them on Metal1
+    # and drains on Metal3, and rail terminals go out to their rail on Metal1. Nets that
+    # never overlap share a track. DCLK has a track on each side of DCLK_N, because the
+    # transmission gates' P and N halves share a column and take their gates from opposite
+    # sides. A gate uses its net's nearest track and a drain reaches all of them.
+    # PHI_B crosses the cell between static nets.
     variable tracks {
-        RST_N CLK CLK_N RST RST_I RST_D DLY1 DLY2 GATE_MID RST_G CLK_I
-        MNAND_MID SNOR_MID MASTER_FB MASTER MASTER_N SLAVE DCLK DCLK_N
-        TOGGLE STATE PHI_A_N PHI_B_N PHI_A PHI_B CLKS_N
+        RST_N CLK CLK_N RST_D RST_I RST PHI_B RST_G DLY1 DLY2 GATE_MID CLK_I
+        {SNOR_MID MNAND_MID} MASTER_FB MASTER MASTER_N SLAVE DCLK DCLK_N DCLK
+        TOGGLE STATE PHI_A_N PHI_B_N PHI_A CLKS_N
     }
 }
 
@@ -162,7 +171,10 @@ proc draw_clkgate {} {
             lappend places [expr {$x + $width / 2}]
             set x [expr {$x + $width}]
         }
-        set half [expr {max($axis, $x - $axis) + 0.4}]
+        if {max($axis, $x - $axis) + 0.4 > $half_width} {
+            error "clkgate: the columns need more than the cell's width"
+        }
+        set half $half_width
         set left [expr {-$half}]
         set right $half
 
@@ -178,8 +190,10 @@ proc draw_clkgate {} {
         set channel_bottom [expr {$nrow_bottom + $nmax + 0.37 + $row_gap}]
         set track_y {}
         set index 0
-        foreach net $tracks {
-            dict set track_y $net [expr {$channel_bottom + $track_pitch * ($index + 0.5)}]
+        foreach entry $tracks {
+            foreach net $entry {
+                dict lappend track_y $net [expr {$channel_bottom + $track_pitch * ($index + 0.5)}]
+            }
             incr index
         }
         set channel_top [expr {$channel_bottom + $track_pitch * [llength $tracks]}]
@@ -190,8 +204,8 @@ proc draw_clkgate {} {
         set clks_wire [list [expr {$prow_top + 2.05}] [expr {$prow_top + 2.35}]]
         set top [expr {[lindex $clks_wire 1] + 0.2}]
 
-        # Devices, rail links and stubs; net_x collects the track span of each net
-        set net_x {}
+        # Devices, rail links and stubs; track_x collects the span of each net's track
+        set track_x {}
         set index 0
         foreach column $columns {
             if {$column eq "axis"} continue
@@ -200,10 +214,10 @@ proc draw_clkgate {} {
 
             if {[lindex $column 0] eq "pin"} {
                 set net [lindex $column 1]
-                set yt [dict get $track_y $net]
+                set yt [lindex [dict get $track_y $net] 0]
                 rect metal3 [expr {$xc - 0.15}] 0 [expr {$xc + 0.15}] [expr {$yt + 0.15}]
                 via via2 $xc $yt
-                dict lappend net_x $net $xc
+                dict lappend track_x [list $net $yt] $xc
                 set pin_x($net) $xc
                 label_port $net metal3 [expr {$xc - 0.15}] 0 [expr {$xc + 0.15}] 0.3
                 continue
@@ -244,14 +258,15 @@ proc draw_clkgate {} {
 
                 # Gate stub on Metal1 into the channel
                 set yg [expr {$centre - $outward * ($w / 2 + $reach)}]
-                set yt [dict get $track_y $gate_net]
+                set ys [dict get $track_y $gate_net]
+                set yt [expr {$outward > 0 ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
                 if {$yg > $yt} {
                     rect metal1 [expr {$xc - 0.13}] [expr {$yt - 0.15}] [expr {$xc + 0.13}] [expr {$yg + 0.1}]
                 } else {
                     rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.1}] [expr {$xc + 0.13}] [expr {$yt + 0.15}]
                 }
                 via via1 $xc $yt
-                dict lappend net_x $gate_net $xc
+                dict lappend track_x [list $gate_net $yt] $xc
 
                 # Source and drain: the rail on Metal1, a track or the CLKS wire on Metal3.
                 # Pads are widened to the minimum metal areas.
@@ -269,9 +284,12 @@ proc draw_clkgate {} {
                     if {$net eq "CLKS"} {
                         set yt [expr {[lindex $clks_wire 0] + 0.15}]
                     } else {
-                        set yt [dict get $track_y $net]
-                        via via2 $xs $yt
-                        dict lappend net_x $net $xs
+                        set ys [dict get $track_y $net]
+                        set yt [expr {$outward > 0 ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
+                        foreach y $ys {
+                            via via2 $xs $y
+                            dict lappend track_x [list $net $y] $xs
+                        }
                     }
                     via via2 $xs $centre
                     rect metal3 [expr {$xs - 0.1}] [expr {min($centre, $yt) - 0.15}] \
@@ -281,12 +299,12 @@ proc draw_clkgate {} {
         }
 
         # Channel tracks; the selects run out to their own edges
-        dict for {net xs} $net_x {
+        dict for {track xs} $track_x {
+            lassign $track net yt
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
             if {$net eq "PHI_A"} {set x1 $left}
             if {$net eq "PHI_B"} {set x2 $right}
-            set yt [dict get $track_y $net]
             rect metal2 $x1 [expr {$yt - $track_width / 2}] $x2 [expr {$yt + $track_width / 2}]
         }
 

@@ -21,30 +21,39 @@ Both channels are sampled by the falling edge of one full-rate 100 MHz clock. Th
        [logic: sar_channel A, sar_channel B, output stage] -> DOUT, DCH, DVALID
 ```
 
-The sampler (`clkgate` and both `bsw`) is the core that will be drawn as one layout. The top level `tiadc` holds the sampler, two `cdac` and two `comparator` instances, and the logic is co-simulated with them in ngspice through d_cosim and Verilator.
+The sampler (`clkgate` and both `bsw`) is drawn as one layout in Magic Tcl and simulated extracted. The top level `tiadc` holds the sampler, two `cdac` and two `comparator` instances, and the logic is co-simulated with them in ngspice through d_cosim and Verilator.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; no block is drawn or extracted yet, and the model does not exist yet. Each names the `signoff` bench that made it. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The sampler (clock gate and both switch pairs) is drawn and every bench that holds it simulates its extracted netlist. The DAC and the comparator are still schematics with estimated wire loads, and the model does not exist yet. Each figure names the `signoff` bench that made it and comes from the CI run described under CI time. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| function_tt, SINAD of the whole circuit | at least 44 dB | 49.3 dB | tt | `adc` |
-| function, SINAD of the whole circuit | at least 44 dB | 48.95 dB worst (slow_cold); 49.1 to 49.7 dB elsewhere | all four | `adc` |
-| analog_power | at most 1300 uW | 319 uW (252 uW at slow_cold, 391 uW at fast_hot) | tt | `adc` |
-| cut_conversions (own row) | 0 | 0 at every corner | all four | `adc` |
-| conversion_time, sampling edge to DONE (own row) | at most 15 ns | 13.7 ns worst (slow_hot), 10.6 ns at fast_hot | all four | `adc` |
-| skew, mean magnitude plus 3 sigma | at most 3 ps | 1.98 ps worst (slow_hot), 0.98 ps at fast_hot | all four, 20 samples | `skew` |
-| sfdr, sampled value at 49 MHz full scale | at least 54 dBc | 74 dBc worst (slow_cold), up to 81 dBc | all four | `sfdr` |
+| function_tt, SINAD of the whole circuit | at least 44 dB | see the CI run | tt | `adc` |
+| function, SINAD of the whole circuit | at least 44 dB | 47.5 dB at slow_hot | all four | `adc` |
+| conversion_time, sampling edge to DONE (own) | at most 15 ns | 13.8 ns at slow_hot | all four | `adc` |
+| fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 48.8 dB, 0 (schematic sampler) | fast_hot | `adc_fast` |
+| skew, mean magnitude plus 3 sigma | at most 3 ps | 2.83 ps at slow_hot, 2.74 ps at slow_cold | all four, 20 samples | `skew` |
+| skew_nominal (own) | at most 3 ps | 0.03 ps | tt | `skew` |
+| sfdr, sampled value at 49 MHz full scale | at least 54 dBc | 75.3 dBc at tt | all four, both channels | `sfdr` |
 | comparator_delay, 1 mV overdrive | at most 1.2 ns | 0.76 ns at 0.557 V common mode | slow_cold | `comparator` |
-| startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup` |
+| comparator_offset, 3 sigma (own) | within 6 LSB | 2.13 LSB at tt, 1.97 LSB at slow_cold | tt, slow_cold, 20 samples | `comparator_offset` |
+| device_stress (own) | at most 1.6 V | 1.56 V at fast_hot | all four | `stress` |
+| startup | at most 3 cycles | 2.5 cycles | all four | `startup` |
 | model_agreement, sndr, tester_skew, logic and flow rows | | not built yet | | see `signoff/pending` |
 
-The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. The skew and sfdr rows are judged on the schematic until the sampler is drawn, although the specification states them on the extracted switches and gate. The figures come from the CI runs of `signoff run signoff/tiadc.toml`; three runs on clean clones gave the same figures.
+The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. Rows marked "own" are the project's own, beside the specification's. The crossings of the specification's ranges that these corners leave out were run once outside CI, and `doc/crossings.md` gives each figure.
 
-The sfdr bench runs at reltol=1e-3 to halve its time, and at that tolerance the simulator's own error puts spurs near 78 dBc, so its 74 to 81 dBc mostly measure the simulation. At reltol=1e-4 the same bench gave 97 dBc at tt, 85 dBc at slow_cold and 90 dBc at fast_hot. The largest terminal-pair voltage of any bsw device (R3) is 1.49 V at fast_hot, within the 1.6 V limit, and the main switch's gate to bulk, the recorded exception, reaches 1.93 V there.
+The sfdr bench runs at reltol=1e-3, where the simulator's own spurs sit near 78 dBc, 24 dB under the limit, so its figures mostly measure the simulation. Runs of the same bench at tighter tolerance on the extracted sampler (`signoff sim` with the deck's tolerance changed, outside CI) give the circuit's own figure:
 
-The whole-circuit run reads 64 codes at 100 MS/s (32 a channel) of a 48.44 MHz tone at -0.5 dBFS, coherent in the record, and fits a four-parameter sine to the interleaved codes on their sampling instants. The plots below come from its tt run.
+| Tolerance | tt, A / B | slow_cold, A / B |
+|---|---|---|
+| reltol=1e-4 | 97.6 / 96.5 dBc | 86.6 / 86.8 dBc |
+| reltol=1e-5 | 102.9 / 103.6 dBc | 87.8 / 88.8 dBc |
+
+These four runs used the sampler as drawn before the clock gate's select drivers were moved (the clock gate does not act on a held sample), and took 16 to 18 CPU minutes each at 1e-4 and 33 to 35 at 1e-5. The slow_cold figure changes little from 1e-4 to 1e-5, so near 87 dBc it is the circuit's own.
+
+The whole-circuit run reads 64 codes at 100 MS/s (32 a channel) of a 48.44 MHz tone at -0.5 dBFS, coherent in the record, and fits a four-parameter sine to the interleaved codes on their sampling instants. The plots below come from its tt run on the extracted sampler.
 
 ![Codes of the tt run against the fitted sine, and their error](doc/adc_codes.png)
 
@@ -53,6 +62,34 @@ The whole-circuit run reads 64 codes at 100 MS/s (32 a channel) of a 48.44 MHz t
 ![Comparator decision time against overdrive at slow_cold](doc/comparator_overdrive.png)
 
 The plots are made by `doc/plots.py` from an adc run folder and `doc/comparator_overdrive.csv`.
+
+## Device stress
+
+Every thin-oxide device of the sampler stays within 1.6 V on each terminal pair, with three recorded exceptions, all while a switch tracks a high input. The main switches' and the bottom-plate switches' (XMIN) gate to bulk reach about 2 V across an inverted channel, which shields the oxide. The cascodes' drain junction to bulk sees the same voltage reverse-biased. The cascodes and bottom-plate switches sat in isolated p-wells in an earlier schematic, but Magic's SG13G2 extraction has no isolated-well device, so they are on the substrate and their two pairs join the recorded exceptions. The `stress` bench derives the pairs from the netlist that it simulates and prints the exceptions apart.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| largest pair other than the exceptions (`vmax_pair_v`) | 1.43 V | 1.46 V | 1.40 V | 1.56 V |
+| switch gate to bulk, exception (`vgb_switch_v`) | 1.89 V | 1.80 V | 1.79 V | 1.96 V |
+| cascode drain to bulk, exception (`vdb_cascode_v`) | 1.89 V | 1.80 V | 1.79 V | 1.96 V |
+| first-decision common mode (`first_cm_v`) | 0.558 V | 0.565 V | 0.565 V | 0.550 V |
+
+## Layout
+
+![The drawn sampler: channel A's switch pair on the left, the clock gate in the middle, channel B on the right](doc/sampler_layout.png)
+
+The sampler is drawn by `layout/sampler.tcl` from the kit's Magic device generators, with `layout/clkgate.tcl` and `layout/bsw.tcl` for its two blocks, and `make layout` writes `build/layout/sampler.gds`. Channel B's switch pair is placed on the right of the clock gate and channel A's, the same cell mirrored, on its left. CLKS leaves the driver on the clock gate's axis in two equal branches. Every finger that the schematic gives its own instance is drawn as its own device, so the kit's length error is drawn per finger in the extraction as in the schematic, and each matched row ends in dummies. Each top plate couples equally to both inputs (7.42 fF, within 0.005 fF), so that the moving input does not reach the held differential value while a channel converts. `make layout-plot` redraws the picture.
+
+The channels' extracted capacitances below come from `make symmetry`, which extracts a copy of the layout with CLKS cut on the driver's axis, so that each branch is a net of its own.
+
+| Net | Channel A | Channel B | B less A |
+|---|---|---|---|
+| OFF | 30.27 fF | 30.27 fF | 0.000 fF |
+| GATE, P side | 12.56 fF | 12.56 fF | 0.000 fF |
+| GATE, N side | 12.56 fF | 12.56 fF | 0.000 fF |
+| BOOST, P side | 8.70 fF | 8.70 fF | 0.000 fF |
+| BOOST, N side | 8.62 fF | 8.62 fF | 0.000 fF |
+| CLKS branch | 32.89 fF | 32.90 fF | 0.008 fF |
 
 ## Interface
 
@@ -85,18 +122,30 @@ Run the tests and the whole sign-off, as CI does:
 make test
 ```
 
-`make` alone builds the co-simulation library of the logic into `build/cosim`. `make comparator-sweep` records the comparator's decision time against overdrive at slow_cold in `doc/comparator_overdrive.csv`. CI runs `.ci/run`, which installs its Python packages and then calls `make test`.
+`make` alone installs the pinned Python packages of `requirements.txt`, builds the co-simulation library of the logic into `build/cosim` and draws the sampler into `build/layout`. Every target that runs a bench depends on these, so `make adc-tt` works on a fresh machine. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the sampler with Magic into `build/layout/sampler.gds` |
+| `make symmetry` | extracts the sampler with CLKS split at the driver and prints the channels' capacitances |
+| `make layout-plot` | redraws `doc/sampler_layout.png` (needs the klayout module, as in `$PYTHON_EXE`) |
+| `make crossings` | runs each block's benches at the crossings of `sweeps/corners.toml`, outside CI |
+| `make comparator-sweep` | records the comparator's decision time against overdrive at slow_cold in `doc/comparator_overdrive.csv` |
+
+`make signoff` runs both configurations side by side, `signoff/sampler.toml` (kind analog, the drawn sampler with DRC, LVS and the sfdr row) and `signoff/tiadc.toml` (kind models, every other row), each to its own log, and fails at the end if either failed. CI runs `.ci/run`, which checks for the tools and calls `make all` and `make test`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | hand-written SPICE of each block, and the top level `tiadc.spice` |
-| `rtl/` | SAR logic in SystemVerilog and its co-simulation wrapper |
+| `layout/` | Magic Tcl of the sampler and its blocks, the symmetry extraction and the layout picture |
+| `rtl/` | SAR logic in SystemVerilog, its co-simulation wrapper and the slow and fast delay tables of its outputs |
 | `benches/` | ngspice decks and the Python that runs or reads them |
 | `measure/` | sine fit, spectrum and ramp skew, used by the benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and the post scripts |
+| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `sweeps/` | configurations of the crossings, for runs outside CI |
+| `tests/` | tests of the measurement code and the bench scripts, and the planted faults |
 | `doc/` | design review, failure log and recorded curves |
 
 ## CI time

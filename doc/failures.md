@@ -61,3 +61,7 @@ On the first extracted sampler each top plate coupled about 2.9 fF more to its o
 ## Input fingers left open after the bands moved
 
 Moving the bands left the N side's own-input band below the ends of the input trunks, so four VINN fingers were open and LVS failed. The kit's MOS generator also puts the drain on the left and anchors a negative via coverage at the top end, and reading that backwards put Metal2 at the wrong strip ends. The trunks now reach the band, the coverage settings follow the generator's convention, and 25 % coverage keeps every Metal2 patch above its minimum area.
+
+## Select edge slowed by the clock gate's wiring
+
+On the extracted sampler the select fell 2.37 ns after the CLK edge at slow_hot against 1.05 ns on the schematic, which took about 1.3 ns from every conversion and left 0.3 ns to the 15 ns deadline (conversion_time 14.70 ns). The divider sat at one end of the clock gate and its delay chain and select drivers at the other, so DCLK, DCLK_N and TOGGLE ran the whole Metal2 channel (24 to 29 fF each) behind weak drivers. Moving the wires alone gave 1.97 ns. The slave latch, delay chain and select drivers now sit together, and seven drivers were resized (the delay inverters from l=0.5u to l=0.13u, the others about twice as wide), which brings the select to 1.24 ns (PHI_A) and 1.33 ns (PHI_B) and conversion_time at slow_hot to 13.82 ns. The select still falls 0.35 ns after CLKS at ff, 1.32 V and -40 C on the extracted sampler. On the schematic, which has no wire loads in the clock gate, that margin is 0.194 ns, under the 0.2 ns of the plan, so a schematic-only run of the sampler at that crossing is not a guide.
