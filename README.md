@@ -85,11 +85,11 @@ The channels' extracted capacitances below come from `make symmetry`, which extr
 | Net | Channel A | Channel B | B less A |
 |---|---|---|---|
 | OFF | 30.27 fF | 30.27 fF | 0.000 fF |
-| GATE, P side | 12.56 fF | 12.56 fF | 0.000 fF |
-| GATE, N side | 12.56 fF | 12.56 fF | 0.000 fF |
+| GATE, P side | 12.40 fF | 12.40 fF | 0.000 fF |
+| GATE, N side | 12.40 fF | 12.40 fF | 0.000 fF |
 | BOOST, P side | 8.70 fF | 8.70 fF | 0.000 fF |
 | BOOST, N side | 8.62 fF | 8.62 fF | 0.000 fF |
-| CLKS branch | 32.89 fF | 32.90 fF | 0.008 fF |
+| CLKS branch | 32.86 fF | 32.87 fF | 0.008 fF |
 
 ## Interface
 
