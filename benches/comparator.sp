@@ -1,6 +1,6 @@
 * comparator: decision time at small overdrive, reset time and energy per decision
 
-* Lowest first-decision common mode of the sampler at slow_cold (first_cm_v of the stress bench)
+* At or under the sampler's first-decision common mode at slow_cold (first_cm_v of the stress bench, 0.564 V on the extracted sampler)
 .param vcm=0.557
 .param overdrive_mv=1
 

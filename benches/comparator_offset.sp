@@ -1,6 +1,6 @@
 * comparator_offset: input-referred offset at the first-decision common mode
 
-* Lowest first-decision common mode of the sampler at slow_cold (first_cm_v of the stress bench)
+* At or under the sampler's first-decision common mode at slow_cold (first_cm_v of the stress bench, 0.564 V on the extracted sampler)
 .param vcm=0.557
 
 * Differential input, moved by the search below

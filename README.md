@@ -29,18 +29,22 @@ The sampler (clock gate and both switch pairs) is drawn and every bench that hol
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| function_tt, SINAD of the whole circuit | at least 44 dB | see the CI run | tt | `adc` |
-| function, SINAD of the whole circuit | at least 44 dB | 47.5 dB at slow_hot | all four | `adc` |
-| conversion_time, sampling edge to DONE (own) | at most 15 ns | 13.8 ns at slow_hot | all four | `adc` |
-| fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 48.8 dB, 0 (schematic sampler) | fast_hot | `adc_fast` |
-| skew, mean magnitude plus 3 sigma | at most 3 ps | 2.83 ps at slow_hot, 2.74 ps at slow_cold | all four, 20 samples | `skew` |
+| function_tt, SINAD of the whole circuit | at least 44 dB | 48.9 dB | tt | `adc` |
+| function, SINAD of the whole circuit | at least 44 dB | 47.5 dB worst (slow_hot), 47.6 dB at slow_cold, 49.0 dB at fast_hot | all four | `adc` |
+| analog_power | at most 1300 uW | 347 uW (276 uW at slow_cold, 425 uW at fast_hot) | tt | `adc` |
+| cut_conversions (own) | 0 | 0 at every corner | all four | `adc` |
+| conversion_time, sampling edge to DONE (own) | at most 15 ns | 13.8 ns worst (slow_hot), 10.6 ns at fast_hot | all four | `adc` |
+| fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 49.7 dB, 0 | fast_hot | `adc_fast` |
+| skew, mean magnitude plus 3 sigma | at most 3 ps | 2.53 ps worst (slow_hot) | all four, 20 samples | `skew` |
 | skew_nominal (own) | at most 3 ps | 0.03 ps | tt | `skew` |
-| sfdr, sampled value at 49 MHz full scale | at least 54 dBc | 75.3 dBc at tt | all four, both channels | `sfdr` |
+| sfdr, sampled value at 49 MHz full scale, both channels | at least 54 dBc | 71.5 dBc worst (slow_cold), up to 79.6 dBc | all four | `sfdr` (sampler configuration) |
 | comparator_delay, 1 mV overdrive | at most 1.2 ns | 0.76 ns at 0.557 V common mode | slow_cold | `comparator` |
-| comparator_offset, 3 sigma (own) | within 6 LSB | 2.13 LSB at tt, 1.97 LSB at slow_cold | tt, slow_cold, 20 samples | `comparator_offset` |
-| device_stress (own) | at most 1.6 V | 1.56 V at fast_hot | all four | `stress` |
-| startup | at most 3 cycles | 2.5 cycles | all four | `startup` |
+| comparator_offset, mean and 3 sigma (own) | within 6 LSB | 2.13 LSB worst (tt) | tt, slow_cold, 20 samples | `comparator_offset` |
+| device_stress, largest pair but the exceptions (own) | at most 1.6 V | 1.51 V worst (fast_hot) | all four | `stress` |
+| startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup` |
 | model_agreement, sndr, tester_skew, logic and flow rows | | not built yet | | see `signoff/pending` |
+
+The sampler's configuration passes DRC with no error and LVS with 236 devices and 12 ports matched, and gives 840 fF of wiring capacitance. Both planted faults are caught: a shield drawn over one channel's OFF bus only (`tests/faults/off_shield_side.patch`) moves skew_nominal to 5.3 ps, and a comparator tail switch typed 0.8 um wide (`tests/faults/comparator_tail_width.patch`) fails comparator_delay at slow_cold with 1.35 ns.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. Rows marked "own" are the project's own, beside the specification's. The crossings of the specification's ranges that these corners leave out were run once outside CI, and `doc/crossings.md` gives each figure.
 
@@ -67,12 +71,13 @@ The plots are made by `doc/plots.py` from an adc run folder and `doc/comparator_
 
 Every thin-oxide device of the sampler stays within 1.6 V on each terminal pair, with three recorded exceptions, all while a switch tracks a high input. The main switches' and the bottom-plate switches' (XMIN) gate to bulk reach about 2 V across an inverted channel, which shields the oxide. The cascodes' drain junction to bulk sees the same voltage reverse-biased. The cascodes and bottom-plate switches sat in isolated p-wells in an earlier schematic, but Magic's SG13G2 extraction has no isolated-well device, so they are on the substrate and their two pairs join the recorded exceptions. The `stress` bench derives the pairs from the netlist that it simulates and prints the exceptions apart.
 
-| Figure | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| largest pair other than the exceptions (`vmax_pair_v`) | 1.43 V | 1.46 V | 1.40 V | 1.56 V |
-| switch gate to bulk, exception (`vgb_switch_v`) | 1.89 V | 1.80 V | 1.79 V | 1.96 V |
-| cascode drain to bulk, exception (`vdb_cascode_v`) | 1.89 V | 1.80 V | 1.79 V | 1.96 V |
-| first-decision common mode (`first_cm_v`) | 0.558 V | 0.565 V | 0.565 V | 0.550 V |
+| Figure | Least | Greatest |
+|---|---|---|
+| largest pair other than the exceptions (`vmax_pair_v`) | 1.40 V | 1.51 V (fast_hot) |
+| switch gate to bulk, exception (`vgb_switch_v`) | 1.79 V | 1.96 V (fast_hot) |
+| cascode drain to bulk, exception (`vdb_cascode_v`) | 1.79 V | 1.96 V (fast_hot) |
+
+At the crossing of slow transistors with the highest supply and -40 C (`doc/crossings.md`) the largest pair is 1.54 V and the exceptions reach 2.01 V. The stress bench also prints the first-decision common mode, 0.564 V at slow_cold. The comparator benches run at 0.557 V, under it, and a goal keeps them there.
 
 ## Layout
 
@@ -150,14 +155,19 @@ make test
 
 ## CI time
 
-CI took 13 to 19 minutes of wall time on 8 cores in three runs, with signoff running the benches in parallel. The minutes of each bench below are the summed wall time of its runs, one ngspice thread each, with about ten processes sharing the eight cores, so they overstate the CPU time somewhat.
+The last CI run on a clean clone took 52 minutes of wall time on 8 cores, with both configurations side by side (`signoff/tiadc.toml` on 6 cores, `signoff/sampler.toml` on 2) and, in that run only, the crossings of `make crossings` running beside them at low priority. The minutes of each bench below are the summed wall time of its runs, one ngspice thread each, taken from the run folders' file times, so they overstate the CPU time where the cores were shared.
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| adc | 4 corners | 61 | 16.5 (slow corners) |
-| skew | 20 samples at 4 corners | 47 | 0.7 |
-| sfdr | 4 corners | 26 | 6.6 |
-| startup | 4 corners | 10 | 2.5 |
+| adc | 4 corners | 99 | 26 (tt) |
+| adc_fast | fast_hot | 19 | 19 |
+| skew | 20 samples at 4 corners and 1 nominal | 68 | 1.2 |
+| sfdr (sampler configuration) | 4 corners | 43 | 11.5 |
+| startup | 4 corners | 13 | 3.3 |
+| stress | 4 corners | 12 | 3.2 |
+| comparator_offset | 20 samples at 2 corners and nominal | 4.4 | 0.1 |
 | comparator | slow_cold | under 1 | under 1 |
+| DRC, LVS and extraction of the sampler | once | under 1 | |
+| faults (layout and comparator) | 1 run each | under 1 | |
 
-The adc bench takes 12 to 17 minutes a corner, over the 10 minutes it was aimed at, although it already runs at reltol=1e-3 with XSPICE's truncation tolerance back at the analog default of 7. One tt run at reltol=1e-4 with the tolerance of 1 that XSPICE sets by itself took about four times as long, gave 49.9 dB instead of 49.3 dB, and differed in 3 of the 64 codes, each by 1 LSB. That is small for the SINAD rows but not for the model's 1 LSB agreement bound, which will need the tighter setting or a margin. Nearly all of its time goes into evaluating the transistor models (a profile of the first 150 ns spent 89 % of it there), at time steps that the logic's edges keep short.
+Without the crossings beside it, a slow-corner adc run on the extracted sampler takes about 15 CPU minutes alone, and the critical path of CI is one adc run followed by adc_fast. The adc bench runs at reltol=1e-3 with XSPICE's truncation tolerance back at the analog default of 7. One tt run at reltol=1e-4 with the tolerance of 1 that XSPICE sets by itself took about four times as long on the schematic, gave 49.9 dB instead of 49.3 dB, and differed in 3 of the 64 codes, each by 1 LSB. That is small for the SINAD rows but not for the model's 1 LSB agreement bound, which will need the tighter setting or a margin.
