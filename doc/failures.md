@@ -56,7 +56,7 @@ Magic's RC extraction spread the 65 fF of CLKS evenly over four nodes, so its pi
 
 ## Hold nodes coupled to their own input through the wiring
 
-On the first extracted sampler each top plate coupled about 2.9 fF more to its own input than to the other one (15.9 against 13.1 fF), because the TOP band ran beside the own input's band, that band also crossed the dummies' TOP strips, and the dummy fingers were not drawn as mirrors of the main ones. While a channel converts, the input keeps moving, so about 0.5 % of its change reached the held differential value. The whole converter fell from 49.0 to 46.6 dB at slow_cold and to 47.5 dB at slow_hot. The dummies are now mirrors of the main fingers, the TOP band runs between two full-length input bands, and the switch strips carry Metal2 only under their own band. Both couplings are now 7.42 fF, within 0.005 fF, and the slow_hot run gives 51.0 dB.
+On the first extracted sampler each top plate coupled about 2.9 fF more to its own input than to the other one (15.9 against 13.1 fF), because the TOP band ran beside the own input's band, that band also crossed the dummies' TOP strips, and the dummy fingers were not drawn as mirrors of the main ones. While a channel converts, the input keeps moving, so about 0.5 % of its change reached the held differential value. The whole converter fell from 49.0 to 46.6 dB at slow_cold and to 47.5 dB at slow_hot. The dummies are now mirrors of the main fingers, the TOP band runs between two full-length input bands, and the switch strips carry Metal2 only under their own band. Both couplings are now 7.42 fF, within 0.005 fF, and the next slow_hot run gave 51.0 dB. After the clock gate was redrawn the CI run gave 47.5 dB there, with no code more than 0.82 LSB off the fit, so the spread between these runs is that of a 64-code fit rather than a coupling.
 
 ## Input fingers left open after the bands moved
 
