@@ -91,7 +91,8 @@ proc clkgate::snap {value} {
 
 proc clkgate::rect {layer x1 y1 x2 y2} {
     set coords {}
-    foreach value [list $x1 $y1 $x2 $y2] {
+    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                       [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
         lappend coords "[snap $value]um"
     }
     box {*}$coords

@@ -9,24 +9,9 @@ namespace eval sampler {
     variable gap 3.0
 }
 
-proc sampler::rect {layer x1 y1 x2 y2} {
-    set coords {}
-    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                       [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend coords "[expr {round($value / 0.005) * 0.005}]um"
-    }
-    box {*}$coords
-    paint $layer
-}
-
-proc sampler::via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc sampler::label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
+# Wires, vias and ports as the clock gate draws them
+foreach name {rect via label_port} {
+    interp alias {} sampler::$name {} clkgate::$name
 }
 
 # Port shape of channel B (side 1) or A (side -1) in the top cell's frame

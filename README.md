@@ -44,7 +44,7 @@ The sampler (clock gate and both switch pairs) is drawn and every bench that hol
 | startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup` |
 | model_agreement, sndr, tester_skew, logic and flow rows | | not built yet | | see `signoff/pending` |
 
-The sampler's configuration passes DRC with no error and LVS with 236 devices and 12 ports matched, and gives 840 fF of wiring capacitance. Both planted faults are caught: a shield drawn over one channel's OFF bus only (`tests/faults/off_shield_side.patch`) moves skew_nominal to 5.3 ps, and a comparator tail switch typed 0.8 um wide (`tests/faults/comparator_tail_width.patch`) fails comparator_delay at slow_cold with 1.35 ns.
+The sampler's configuration passes DRC with no error and LVS with 236 devices and 12 ports matched, and gives 840 fF of wiring capacitance. Both planted faults are caught: a shield drawn over one channel's OFF bus only (`tests/faults/off_shield_side.patch`) moves skew_nominal to 5.4 ps, and a comparator tail switch typed 0.8 um wide (`tests/faults/comparator_tail_width.patch`) fails comparator_delay at slow_cold with 1.35 ns.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. Rows marked "own" are the project's own, beside the specification's. The crossings of the specification's ranges that these corners leave out were run once outside CI, and `doc/crossings.md` gives each figure.
 
