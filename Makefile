@@ -10,9 +10,9 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS_TIADC ?= 6
 JOBS_SAMPLER ?= 2
 
-.PHONY: all python cosim layout layout-plot symmetry test pytest signoff adc-tt comparator-sweep crossings clean
+.PHONY: all python cosim model flow layout layout-plot symmetry test pytest signoff adc-tt adc-tolerance comparator-sweep crossings clean
 
-all: python cosim layout
+all: python cosim model flow layout
 
 # Pinned Python packages, installed once per tree
 python: build/python.stamp
@@ -23,6 +23,14 @@ build/python.stamp: requirements.txt
 
 cosim:
 	$(MAKE) -C rtl
+
+# The real-number model, in Verilator for the benches and in Icarus beside it
+model:
+	$(MAKE) -C model
+
+# The logic through the kit's ORFS flow, and the co-simulation's delay tables from it
+flow: python
+	$(MAKE) -f flow/Makefile
 
 # The sampler drawn from the kit's generators into build/layout/sampler.gds
 layout: build/layout/sampler.gds
@@ -41,11 +49,11 @@ symmetry: layout
 layout-plot: layout
 	$(PYTHON_EXE) layout/render.py
 
-pytest: python
+pytest: python model
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations side by side, each to its own log; the verdict comes after both end
-signoff: python cosim layout
+signoff: python cosim model flow layout
 	@mkdir -p build
 	@( $(SIGNOFF) run -j $(JOBS_SAMPLER) signoff/sampler.toml > build/signoff-sampler.log 2>&1; \
 	   echo $$? > build/signoff-sampler.status ) & \
@@ -63,8 +71,12 @@ signoff: python cosim layout
 test: pytest signoff
 
 # The whole converter at typical, printing its figures
-adc-tt: python cosim layout
+adc-tt: python cosim model layout
 	$(SIGNOFF) sim signoff/tiadc.toml adc --corner tt
+
+# The whole converter at tt at reltol=1e-4, against the CI run's 1e-3, for the model agreement record
+adc-tolerance: python cosim model layout
+	$(SIGNOFF) sim sweeps/tolerance.toml adc_tight --corner tt --out build/tolerance
 
 # Each block's shortest benches at the crossings of sweeps/corners.toml, outside CI.
 # The run folders and their tables (spec/table.md) go under build/crossings.
@@ -72,7 +84,7 @@ CROSSINGS = ss_high_cold,ff_low_hot,ff_high_cold,sf_low_cold,sf_low_hot,fs_low_c
 CROSSING_ADC ?= ss_high_cold
 JOBS_CROSSINGS ?= 8
 
-crossings: python cosim layout
+crossings: python cosim model layout
 	$(SIGNOFF) sim -j $(JOBS_CROSSINGS) sweeps/crossings.toml comparator skew startup stress --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
 	$(SIGNOFF) sim -j $(JOBS_CROSSINGS) sweeps/crossings.toml comparator_offset --corner $(CROSSINGS) --samples 6 --out build/crossings/offset
 	$(SIGNOFF) sim -j $(JOBS_CROSSINGS) sweeps/crossings_sampler.toml sfdr --corner $(CROSSINGS) --out build/crossings/sfdr

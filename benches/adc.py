@@ -1,7 +1,10 @@
 """Whole converter at one corner: the analog core on transistors, the SAR logic in d_cosim.
 
-Prints sinad_db, analog_power_uw, cut_conversions, eighth_decision_ns and the codes' count.
-`--logic fast` puts the fast-Liberty delay table on the logic in place of the slow one.
+Prints sinad_db, analog_power_uw, cut_conversions, eighth_decision_ns, and max_error_lsb
+against the noiseless model run on the same input with parameters from block runs at the
+same corner. `--logic fast` puts the fast-Liberty delay table on the logic in place of the
+slow one, `--rate` changes the conversion rate, and `--tight` runs the transient at the
+tighter tolerance for the record kept outside CI.
 """
 
 import argparse
@@ -14,24 +17,34 @@ from pathlib import Path
 import numpy as np
 
 from measure.sinefit import fit_sine
+from model.parameters import parameter_set
+from model.run import run_model
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "cosim" / "tiadc_cosim.so"
 
-# Bench clock: rising edges at 4 ns + 10 ns * k, falling at 9 ns + 10 ns * k (edge midpoints)
-PERIOD = 10e-9
+# Bench clock: first rising edge at 4 ns, falling half a period later (edge midpoints)
 RISE_AT = 4e-9
-FALL_AT = 9e-9
 EDGE = 50e-12
-
-# Reset released on the falling edge at 29 ns; codes read from 100 ns on
-RESET_RELEASE = 29e-9
-FIRST_READ = 100e-9
 CODES = 64  # 32 conversions a channel
-LATENCY = 15e-9  # a code leaves on the rising edge 1.5 periods after its sampling edge
 
-# Coherent tone near 49 MHz: 31 cycles in 64 samples at 100 MS/s, -0.5 dBFS of 1.0 V
-FREQUENCY = 31 / 64 / PERIOD
+
+class Timing:
+    """Clock, reset and read-out instants at one conversion rate."""
+
+    def __init__(self, rate):
+        self.period = 1 / rate
+        self.fall_at = RISE_AT + self.period / 2
+        # Reset released on the third falling edge; codes read from the tenth period on, 0.6 periods
+        # after a rising edge, when DOUT has settled
+        self.reset_release = self.fall_at + 2 * self.period
+        self.first_read = RISE_AT + 9.6 * self.period
+        # A code leaves on the rising edge 1.5 periods after its sampling edge
+        self.read_to_sample = 2.1 * self.period
+        # Coherent tone near the Nyquist frequency: 31 cycles in 64 samples, -0.5 dBFS of 1.0 V
+        self.frequency = 31 / 64 * rate
+
+
 AMPLITUDE = 0.5 * 10 ** (-0.5 / 20)
 COMMON_MODE = 0.6
 
@@ -43,12 +56,13 @@ def bus(name, width):
     return [f"{name}{bit}" for bit in range(width)]
 
 
-def deck(vdd, vrefp, vrefn, logic="slow"):
+def deck(vdd, vrefp, vrefn, timing, logic="slow", tight=False):
     dac_a_p, dac_a_n = bus("da_p", BITS), bus("da_n", BITS)
     dac_b_p, dac_b_n = bus("db_p", BITS), bus("db_n", BITS)
     dout, cuts = bus("dout", 8), bus("cuts", CUT_BITS)
-    tstop = FIRST_READ + (CODES - 1) * PERIOD + 1e-9
-    window = (FIRST_READ - PERIOD, FIRST_READ + (CODES - 1) * PERIOD)
+    period = timing.period
+    tstop = timing.first_read + (CODES - 1) * period + 1e-9
+    window = (timing.first_read - period, timing.first_read + (CODES - 1) * period)
     high = vdd
 
     def msb_first(names):
@@ -70,15 +84,15 @@ def deck(vdd, vrefp, vrefn, logic="slow"):
         "RREFN vrefn_src vrefn 10",
         "",
         "* Input through 50 ohm a side",
-        f"VINP vinp_src 0 sin({COMMON_MODE} {AMPLITUDE / 2} {FREQUENCY} 0 0 0)",
-        f"VINN vinn_src 0 sin({COMMON_MODE} {-AMPLITUDE / 2} {FREQUENCY} 0 0 0)",
+        f"VINP vinp_src 0 sin({COMMON_MODE} {AMPLITUDE / 2} {timing.frequency} 0 0 0)",
+        f"VINN vinn_src 0 sin({COMMON_MODE} {-AMPLITUDE / 2} {timing.frequency} 0 0 0)",
         "RINP vinp_src vinp 50",
         "RINN vinn_src vinn 50",
         "",
         "* Clock through 50 ohm with 50 ps edges, reset released on a falling edge",
-        f"VCLK clk_src 0 pulse(0 {high} {RISE_AT - EDGE / 2} {EDGE} {EDGE} {FALL_AT - RISE_AT - EDGE} {PERIOD})",
+        f"VCLK clk_src 0 pulse(0 {high} {RISE_AT - EDGE / 2} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
         "RCLK clk_src clk 50",
-        f"VRST rst_src 0 pwl(0 0 {RESET_RELEASE - EDGE / 2} 0 {RESET_RELEASE + EDGE / 2} {high})",
+        f"VRST rst_src 0 pwl(0 0 {timing.reset_release - EDGE / 2} 0 {timing.reset_release + EDGE / 2} {high})",
         "RRST rst_src rst_n 50",
         "",
         "XCORE vinp vinn clk rst_n phi_a phi_b",
@@ -93,7 +107,7 @@ def deck(vdd, vrefp, vrefn, logic="slow"):
         "",
         "* XSPICE drops the truncation tolerance to 1 when a code model is present. The analog",
         "* default of 7 halves the CPU time, and reltol=1e-3 halves it again.",
-        ".option method=gear reltol=1e-3 xtrtol=7 rshunt=1e10",
+        ".option method=gear reltol=1e-4 rshunt=1e10" if tight else ".option method=gear reltol=1e-3 xtrtol=7 rshunt=1e10",
         f".tran 10p {tstop:.4e} 0 50p",
         "",
         ".control",
@@ -107,8 +121,8 @@ def deck(vdd, vrefp, vrefn, logic="slow"):
         "* Each output code, the channel that sampled it, and the selects just before its sampling edge",
         "let k = 0",
         f"while k < {CODES}",
-        f"  let read_at = {FIRST_READ} + k * {PERIOD}",
-        f"  let sampled_at = read_at - {PERIOD - RISE_AT} - {LATENCY}",
+        f"  let read_at = {timing.first_read} + k * {period}",
+        f"  let sampled_at = read_at - {timing.read_to_sample}",
         "  let before_edge = sampled_at - 0.5e-9",
         "  meas tran phia find v(phi_a) at=$&before_edge",
         "  meas tran phib find v(phi_b) at=$&before_edge",
@@ -180,7 +194,7 @@ def parse(log, vdd):
     return codes, cuts, power, done
 
 
-def eighth_decision_ns(done, codes):
+def eighth_decision_ns(done, codes, period):
     """Longest time from a channel's sampling edge to DONE after its eighth decision, in ns."""
     longest = 0.0
     for channel in range(2):
@@ -191,17 +205,41 @@ def eighth_decision_ns(done, codes):
             if when < 0:
                 continue
             earlier = edges[edges < when]
-            if earlier.size and when - earlier[-1] < 2 * PERIOD:
+            if earlier.size and when - earlier[-1] < 2 * period:
                 longest = max(longest, when - earlier[-1])
     if longest == 0.0:
         raise ValueError("no eighth decision was seen")
     return longest * 1e9
 
 
+def model_errors(codes, record, timing):
+    """Rows of sampling instant, channel, transistor code and model code, matched by sampling edge."""
+    def edge_number(instant):
+        return int(round((instant - timing.fall_at) / timing.period))
+
+    model = {}
+    for edge, channel, code in zip(record.edge_s, record.channel, record.code):
+        model[edge_number(edge)] = (int(channel), int(code))
+    rows = []
+    for sampled_at, _, channel, _, _, code in codes:
+        edge = edge_number(sampled_at)
+        if edge not in model:
+            raise ValueError(f"the model gave no code for the edge at {sampled_at * 1e9:.1f} ns")
+        model_channel, model_code = model[edge]
+        if model_channel != channel:
+            raise ValueError(f"the edge at {sampled_at * 1e9:.1f} ns went to channel {channel} on transistors "
+                             f"and {model_channel} in the model")
+        rows.append((sampled_at, channel, code, model_code))
+    return np.array(rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--logic", choices=("slow", "fast"), default="slow", help="delay table of the logic")
+    parser.add_argument("--rate", type=float, default=100e6, help="conversion rate in samples a second")
+    parser.add_argument("--tight", action="store_true", help="reltol=1e-4 and XSPICE's own truncation tolerance")
     arguments = parser.parse_args()
+    timing = Timing(arguments.rate)
     vdd = float(os.environ["SIGNOFF_VDD"])
     vrefp = float(os.environ["SIGNOFF_VREFP"])
     vrefn = float(os.environ["SIGNOFF_VREFN"])
@@ -213,7 +251,7 @@ def main():
     library = workdir / COSIM.name
     library.unlink(missing_ok=True)
     library.symlink_to(COSIM)
-    (workdir / "adc.sp").write_text(deck(vdd, vrefp, vrefn, arguments.logic))
+    (workdir / "adc.sp").write_text(deck(vdd, vrefp, vrefn, timing, arguments.logic, arguments.tight))
     with open(workdir / "adc.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     text = (workdir / "adc.log").read_text()
@@ -233,7 +271,7 @@ def main():
 
     times = np.array([entry[0] for entry in codes])
     values = np.array([entry[5] for entry in codes], dtype=float)
-    fit = fit_sine(times, values, FREQUENCY)
+    fit = fit_sine(times, values, timing.frequency)
     np.savetxt(workdir / "codes.txt", np.column_stack([times, [entry[2] for entry in codes], values]),
                fmt=["%.6e", "%d", "%d"], header="sampling instant (s), channel, code")
 
@@ -245,8 +283,18 @@ def main():
     print(f"offset_lsb = {fit.offset - 127.5:.3f}")
     print(f"analog_power_uw = {power_uw:.2f}")
     print(f"cut_conversions = {cuts}")
-    print(f"eighth_decision_ns = {eighth_decision_ns(done, codes):.4f}")
+    print(f"eighth_decision_ns = {eighth_decision_ns(done, codes, timing.period):.4f}")
     print(f"codes = {len(codes)}")
+
+    # The noiseless model on the same input, with its parameters from block runs at this corner
+    parameters = parameter_set(workdir / "blocks")
+    record = run_model(parameters, workdir / "model", samples_per_channel=CODES // 2 + 16,
+                       frequency_hz=timing.frequency, amplitude_v=AMPLITUDE, clock_period_s=timing.period,
+                       first_fall_s=timing.fall_at, reset_release_s=timing.reset_release)
+    errors = model_errors(codes, record, timing)
+    np.savetxt(workdir / "model_codes.txt", errors, fmt=["%.6e", "%d", "%d", "%d"],
+               header="sampling instant (s), channel, transistor code, model code")
+    print(f"max_error_lsb = {np.max(np.abs(errors[:, 2] - errors[:, 3])):.0f}")
 
 
 if __name__ == "__main__":

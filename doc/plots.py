@@ -1,11 +1,13 @@
-"""Datasheet plots: the converter's codes and spectrum from an adc run, and the comparator curve.
+"""Datasheet plots from a finished `signoff run` of signoff/tiadc.toml.
 
-Usage: python3 doc/plots.py RUN_FOLDER LABEL
-RUN_FOLDER is an adc bench run folder holding codes.txt; LABEL names that run on the plots.
-Needs matplotlib, which the benches themselves do not.
+Usage: python3 doc/plots.py SIGNOFF_FOLDER LABEL
+SIGNOFF_FOLDER is the run's folder (build/signoff/tiadc), LABEL names that run on the plots.
+Needs matplotlib (requirements-doc.txt), which the benches themselves do not.
 """
 
+import csv
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
@@ -15,48 +17,107 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.adc import FREQUENCY  # noqa: E402
+from benches.adc import Timing  # noqa: E402
+from benches.model import FREQUENCY as MODEL_FREQUENCY  # noqa: E402
 from measure.sinefit import fit_sine  # noqa: E402
 
 DOC = Path(__file__).resolve().parent
+RATE = 100e6
 
 
-def codes_plots(folder, label):
+def spectrum_db(codes):
+    """Spectrum of a coherent record in dB of the tone, without a window."""
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean()))
+    return 20 * np.log10(np.maximum(spectrum, 1e-9) / spectrum.max())
+
+
+def adc_plots(folder, label):
+    frequency = Timing(RATE).frequency
     table = np.loadtxt(folder / "codes.txt")
     times, channels, codes = table[:, 0], table[:, 1], table[:, 2]
-    fit = fit_sine(times, codes, FREQUENCY)
-    model = fit.amplitude * np.cos(2 * np.pi * fit.frequency * times + fit.phase) + fit.offset
+    fit = fit_sine(times, codes, frequency)
+    sine = fit.amplitude * np.cos(2 * np.pi * fit.frequency * times + fit.phase) + fit.offset
 
-    # Codes against the fitted sine, folded onto one input period
-    phase = (times * fit.frequency) % 1.0
-    order = np.argsort(phase)
+    # Transistor codes against the noiseless model on the same edges
+    compared = np.loadtxt(folder / "model_codes.txt")
+    phase = (compared[:, 0] * fit.frequency) % 1.0
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for channel, marker in ((0, "o"), (1, "s")):
+        chosen = compared[:, 1] == channel
+        upper.plot(phase[chosen], compared[chosen, 2], marker, markersize=4, fillstyle="none",
+                   label=f"transistors, channel {'AB'[channel]}")
+        upper.plot(phase[chosen], compared[chosen, 3], "x", markersize=3, color=f"C{channel + 2}",
+                   label=f"model, channel {'AB'[channel]}")
+        lower.plot(phase[chosen], compared[chosen, 2] - compared[chosen, 3], marker, markersize=4)
+    upper.set_ylabel("code")
+    upper.legend(fontsize=7, ncol=2)
+    upper.set_title(f"{len(compared)} codes at {frequency / 1e6:.2f} MHz, transistors and model ({label})",
+                    fontsize=9)
+    lower.set_ylabel("transistors - model (LSB)")
+    lower.set_xlabel("input phase (cycles)")
+    lower.set_ylim(-2.5, 2.5)
+    figure.tight_layout()
+    figure.savefig(DOC / "adc_model_codes.png", dpi=90)
+    plt.close(figure)
+
+    # Codes against their own sine fit
+    phase = (times * fit.frequency) % 1.0
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    order = np.argsort(phase)
     for channel, marker in ((0, "o"), (1, "s")):
         chosen = channels == channel
         upper.plot(phase[chosen], codes[chosen], marker, markersize=3, label=f"channel {'AB'[channel]}")
-        lower.plot(phase[chosen], (codes - model)[chosen], marker, markersize=3)
-    upper.plot(phase[order], model[order], "-", linewidth=0.8, color="gray", label="sine fit")
+        lower.plot(phase[chosen], (codes - sine)[chosen], marker, markersize=3)
+    upper.plot(phase[order], sine[order], "-", linewidth=0.8, color="gray", label="sine fit")
     upper.set_ylabel("code")
     upper.legend(fontsize=8)
-    upper.set_title(f"{len(codes)} codes at {FREQUENCY / 1e6:.2f} MHz, SINAD {fit.sinad_db:.1f} dB ({label})", fontsize=9)
+    upper.set_title(f"{len(codes)} codes at {frequency / 1e6:.2f} MHz, SINAD {fit.sinad_db:.1f} dB ({label})",
+                    fontsize=9)
     lower.set_ylabel("error (LSB)")
     lower.set_xlabel("input phase (cycles)")
     figure.tight_layout()
-    figure.savefig(DOC / "adc_codes.png", dpi=100)
+    figure.savefig(DOC / "adc_codes.png", dpi=90)
+    plt.close(figure)
 
-    # Spectrum of the interleaved record; the tone is coherent, so no window
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) / len(codes) * 2
-    spectrum_db = 20 * np.log10(np.maximum(spectrum, 1e-6) / spectrum.max())
-    bins = np.arange(len(spectrum)) / len(codes) * 100
+
+def model_spectrum_plot(folder, label):
+    table = np.loadtxt(folder / "codes.txt")
+    order = np.argsort(table[:, 0])
+    codes = table[order, 2]
+    fit = fit_sine(table[order, 0], codes, MODEL_FREQUENCY)
+    levels = spectrum_db(codes)
+    bins = np.arange(levels.size) / codes.size * RATE / 1e6
     figure, axes = plt.subplots(figsize=(6, 3))
-    axes.vlines(bins[1:], -80, spectrum_db[1:], linewidth=1)
-    axes.plot(bins[1:], spectrum_db[1:], "o", markersize=3)
+    axes.plot(bins[1:], levels[1:], linewidth=0.6)
     axes.set_xlabel("frequency (MHz), 100 MS/s")
-    axes.set_ylabel("dBc")
-    axes.set_ylim(-80, 5)
-    axes.set_title(f"Spectrum of the interleaved codes ({label})", fontsize=9)
+    axes.set_ylabel("dB of the tone")
+    axes.set_ylim(-110, 5)
+    axes.set_title(f"Model, {codes.size // 2} samples a channel, SNDR {fit.sinad_db:.1f} dB ({label})", fontsize=9)
     figure.tight_layout()
-    figure.savefig(DOC / "adc_spectrum.png", dpi=100)
+    figure.savefig(DOC / "model_spectrum.png", dpi=90)
+    plt.close(figure)
+
+
+def skew_plot(values, label):
+    """Each mismatch sample's skew at each corner, with the row's 3 ps bound."""
+    by_corner = defaultdict(list)
+    with open(values) as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] == "skew":
+                by_corner[row["where"].split("/")[0].split(" ")[0]].append(float(row["value"]))
+    if not by_corner:
+        raise ValueError(f"{values} holds no skew samples")
+    figure, axes = plt.subplots(figsize=(6, 3))
+    for index, (corner, skews) in enumerate(sorted(by_corner.items())):
+        axes.plot(np.full(len(skews), index) + np.linspace(-0.2, 0.2, len(skews)), skews, "o", markersize=3)
+    axes.set_xticks(range(len(by_corner)), sorted(by_corner))
+    for bound in (-3, 3):
+        axes.axhline(bound, color="gray", linewidth=0.8)
+    axes.set_ylabel("skew, B less A (ps)")
+    axes.set_title(f"Skew over mismatch samples, extracted sampler ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "skew_mismatch.png", dpi=90)
+    plt.close(figure)
 
 
 def comparator_plot():
@@ -69,11 +130,15 @@ def comparator_plot():
     axes.set_ylabel("decision time (ns)")
     axes.set_title("Comparator at slow_cold, schematic (make comparator-sweep)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(DOC / "comparator_overdrive.png", dpi=100)
+    figure.savefig(DOC / "comparator_overdrive.png", dpi=90)
+    plt.close(figure)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    codes_plots(Path(sys.argv[1]), sys.argv[2])
+    run, label = Path(sys.argv[1]), sys.argv[2]
+    adc_plots(run / "spec" / "adc" / "tt", label)
+    model_spectrum_plot(run / "spec" / "model" / "tt", label)
+    skew_plot(run / "spec" / "values.csv", label)
     comparator_plot()

@@ -9,7 +9,7 @@
 // eighth decision has not come by then.
 
 module sar_channel #(
-  parameter int unsigned SETTLE_STAGES = 1
+  parameter int unsigned SETTLE_STAGES = 2
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -27,10 +27,8 @@ module sar_channel #(
   logic       tracking;
   logic       clear;
   logic       ready;
-  logic       ready_n;
-  logic       settled;
   logic       run;
-  logic [7:0] decided;
+  logic [8:0] token;
   logic [7:0] active;
   logic       lsb;
 
@@ -50,29 +48,30 @@ module sar_channel #(
   assign clear = !rst_n || (tracking && phi);
 
   // comparator clock
-  assign ready   = outp | outn;
-  assign ready_n = !ready;
+  assign run = armed && !clear && !done;
 
-  sar_delay_line #(
-    .STAGES(SETTLE_STAGES)
-  ) settle (
-    .a(ready_n),
-    .y(settled)
+  sar_clock_gate #(
+    .SETTLE_STAGES(SETTLE_STAGES)
+  ) clock_gate (
+    .outp (outp),
+    .outn (outn),
+    .run  (run),
+    .clkc (clkc),
+    .ready(ready)
   );
 
-  assign run  = armed && !clear && !done;
-  assign clkc = run && ready_n && settled;
-
-  // decision pointer
+  // The pointer is a one-hot token, so that no decode sits between it and
+  // the DAC-bit flops. Its last bit is DONE and stays set, so a decision
+  // after the eighth changes nothing.
   always_ff @(posedge ready or posedge clear)
-    if (clear) decided <= '0;
-    else       decided <= {1'b1, decided[7:1]};
+    if (clear) token <= 9'b1_0000_0000;
+    else       token <= {1'b0, token[8:2], token[1] | token[0]};
 
-  assign active = ~decided & {1'b1, decided[7:1]};
-  assign done   = decided[0];
+  assign active = token[8:1];
+  assign done   = token[0];
 
   // The winning comparator output clocks the bits directly, which keeps the
-  // OR gate and its clock tree out of the DAC path. The pointer moves on the
+  // OR gate and its clock tree out of the DAC path. The token moves on the
   // later ready edge, so each flop still sees the bit it decides.
   always_ff @(posedge outp or posedge clear)
     if (clear) begin
@@ -94,35 +93,63 @@ module sar_channel #(
 endmodule
 
 
-// Settling delay of the decision loop. Synthesis gets a chain of the kit's
-// delay cells. Simulation passes the edge straight through, and the
-// co-simulation adds their slow-corner delay to CLKC's rising edge.
+// CLKC of one channel: low while either comparator output is high, and high
+// again once both are low and the settling delay has passed. Synthesis gets
+// the kit's cells by hand, so that CLKC falls one gate after the comparator,
+// and the pointer's clock gets its own gate, out of the loop. Simulation
+// passes the edges straight through, and the co-simulation adds the routed
+// delays.
 
 /* verilator lint_off UNUSEDPARAM */
-module sar_delay_line #(
-  parameter int unsigned STAGES = 1
+module sar_clock_gate #(
+  parameter int unsigned SETTLE_STAGES = 1
 ) (
-  input  logic a,
-  output logic y
+  input  logic outp,
+  input  logic outn,
+  input  logic run,
+  output logic clkc,
+  output logic ready
 );
 /* verilator lint_on UNUSEDPARAM */
 
 `ifdef SYNTHESIS
-  logic [STAGES:0] tap;
+  logic [SETTLE_STAGES:0] tap;
+  logic                   hold_n;
 
-  assign tap[0] = a;
+  (* keep *) sg13g2_nor2_1 loop_ready (
+    .A(outp),
+    .B(outn),
+    .Y(tap[0])
+  );
 
-  for (genvar i = 0; i < STAGES; i++) begin : stage
+  for (genvar i = 0; i < SETTLE_STAGES; i++) begin : stage
     (* keep *) sg13g2_dlygate4sd1_1 delay_cell (
       .A(tap[i]),
       .X(tap[i + 1])
     );
   end
 
-  assign y = tap[STAGES];
+  (* keep *) sg13g2_nand2_1 loop_hold (
+    .A(run),
+    .B(tap[SETTLE_STAGES]),
+    .Y(hold_n)
+  );
+
+  (* keep *) sg13g2_nor3_2 loop_clkc (
+    .A(outp),
+    .B(outn),
+    .C(hold_n),
+    .Y(clkc)
+  );
+
+  (* keep *) sg13g2_or2_2 loop_pointer (
+    .A(outp),
+    .B(outn),
+    .X(ready)
+  );
 `else
-  // The co-simulation applies this delay outside the model, on CLKC
-  assign y = a;
+  assign ready = outp || outn;
+  assign clkc  = run && !ready;
 `endif
 
 endmodule

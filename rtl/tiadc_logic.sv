@@ -9,7 +9,7 @@
 // the other way round.
 
 module tiadc_logic #(
-  parameter int unsigned SETTLE_STAGES = 1
+  parameter int unsigned SETTLE_STAGES = 2
 ) (
   input  logic              CLK,
   input  logic              RST_N,
@@ -43,11 +43,17 @@ module tiadc_logic #(
   logic [7:0] code_b;
   logic [7:0] corrected_a;
   logic [7:0] corrected_b;
+  logic [7:0] corrected_a_low;
+  logic [7:0] corrected_a_high;
+  logic [7:0] corrected_b_low;
+  logic [7:0] corrected_b_high;
   logic       close_a;
   logic       close_b;
   logic       cut_a;
   logic       cut_b;
-  logic [8:0] cuts_next;
+  logic [7:0] cuts_plus_one;
+  logic [7:0] cuts_plus_two;
+  logic [7:0] cuts_next;
   logic [7:0] held_a;
   logic       held_a_valid;
 
@@ -96,17 +102,35 @@ module tiadc_logic #(
       return value[7:0];
   endfunction
 
-  assign corrected_a = correct(code_a, OFFSET_A);
-  assign corrected_b = correct(code_b, OFFSET_B);
+  // The last bit is decided up to 1.8 ns before the CLK edge that reads the
+  // code, too late for the subtraction. We correct both values of it from
+  // the upper bits and let the last bit select.
+  assign corrected_a_low  = correct({code_a[7:1], 1'b0}, OFFSET_A);
+  assign corrected_a_high = correct({code_a[7:1], 1'b1}, OFFSET_A);
+  assign corrected_b_low  = correct({code_b[7:1], 1'b0}, OFFSET_B);
+  assign corrected_b_high = correct({code_b[7:1], 1'b1}, OFFSET_B);
+
+  assign corrected_a = code_a[0] ? corrected_a_high : corrected_a_low;
+  assign corrected_b = code_b[0] ? corrected_b_high : corrected_b_low;
 
   // A channel's conversion window closes on the rising CLK that starts its
   // tracking. The first one after reset closes no conversion.
   assign close_a = PHI_A && armed_a;
   assign close_b = PHI_B && armed_b;
 
-  assign cut_a     = close_a && !DONE_A;
-  assign cut_b     = close_b && !DONE_B;
-  assign cuts_next = {1'b0, CUTS} + 9'(cut_a) + 9'(cut_b);
+  assign cut_a = close_a && !DONE_A;
+  assign cut_b = close_b && !DONE_B;
+
+  // cut count, saturating at 255
+  assign cuts_plus_one = (CUTS == 8'hff) ? 8'hff : CUTS + 8'd1;
+  assign cuts_plus_two = (CUTS >= 8'hfe) ? 8'hff : CUTS + 8'd2;
+
+  always_comb
+    case ({cut_a, cut_b})
+      2'b00:   cuts_next = CUTS;
+      2'b11:   cuts_next = cuts_plus_two;
+      default: cuts_next = cuts_plus_one;
+    endcase
 
   // output stage
   always_ff @(posedge CLK or negedge RST_N)
@@ -150,7 +174,7 @@ module tiadc_logic #(
         end
       end
 
-      CUTS <= cuts_next[8] ? 8'hff : cuts_next[7:0];
+      CUTS <= cuts_next;
     end
 
 endmodule

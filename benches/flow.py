@@ -1,0 +1,77 @@
+"""Routed SAR logic from flow/Makefile: slack at the slow and fast Liberty corners, routing
+violations, logic power and the DAC's settling window at the fast corner."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from flow.timing import LOGS, RESULTS, SDC, liberty, run_sta, settling_window
+
+# An MSB step of the DAC settles to a quarter LSB 0.23 ns after the logic's edge at ff and
+# 85 C, and the comparator resets in 0.07 ns at fast_hot. The window must hold the first
+# less the second.
+DAC_SETTLING_NS = 0.23
+COMPARATOR_RESET_NS = 0.07
+
+
+def last_count(pattern, text, what):
+    found = re.findall(pattern, text, re.M)
+    if not found:
+        raise ValueError(f"no {what} in the flow's reports")
+    return int(found[-1])
+
+
+def route_violations(route_log):
+    """Detailed-route DRC violations plus nets that break the antenna rule, each from its last check."""
+    drc = last_count(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", route_log, "detailed-route violation count")
+    antenna = last_count(r"\[INFO ANT-0002\] Found (\d+) net violations", route_log, "antenna check")
+    return drc + antenna
+
+
+def total_power(report):
+    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0+%", report, re.M)
+    if not match:
+        raise ValueError("report_power printed no total")
+    return float(match.group(4))
+
+
+def logic_power_uw(log_dir):
+    environment = dict(os.environ, FLOW_LIBERTY=str(liberty("typ")), FLOW_ODB=str(RESULTS / "6_final.odb"),
+                       FLOW_SPEF=str(RESULTS / "6_final.spef"), FLOW_SDC=str(SDC))
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(SDC.parent / "power.tcl")],
+                            env=environment, capture_output=True, text=True, timeout=600)
+    (Path(log_dir) / "power.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^(Error|\[ERROR)", result.stdout, re.M):
+        raise ValueError(f"openroad failed on the power report (exit {result.returncode})")
+    return total_power(result.stdout) * 1e6
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for needed in (RESULTS / "6_final.odb", LOGS / "5_2_route.log"):
+        if not needed.is_file():
+            raise ValueError(f"{needed} is missing: run make -f flow/Makefile first")
+
+    violations = route_violations((LOGS / "5_2_route.log").read_text())
+    corners = {corner: run_sta(corner, workdir) for corner in ("slow", "fast")}
+    power = logic_power_uw(workdir)
+    window = settling_window(corners["fast"])
+
+    print(f"setup_slack_ns = {min(timing.setup_slack for timing in corners.values()):.4f}")
+    print(f"hold_slack_ns = {min(timing.hold_slack for timing in corners.values()):.4f}")
+    for corner, timing in corners.items():
+        print(f"setup_slack_{corner}_ns = {timing.setup_slack:.4f}")
+        print(f"hold_slack_{corner}_ns = {timing.hold_slack:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"logic_power_uw = {power:.2f}")
+    print(f"settling_window_ns = {window:.4f}")
+    print(f"settling_margin_ns = {window + COMPARATOR_RESET_NS - DAC_SETTLING_NS:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"flow bench: {error}")

@@ -1,0 +1,38 @@
+# Place and route of the SAR logic through the kit's stock ORFS flow, and the
+# co-simulation's delay tables from the routed result
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT := $(abspath $(FLOW_DIR)/..)
+BUILD := $(ROOT)/build/flow
+WORK := $(BUILD)/work
+RESULTS := $(WORK)/results/ihp-sg13g2/tiadc_logic/base
+PYTHON ?= python3
+
+ORFS = $(MAKE) --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(FLOW_DIR)/config.mk WORK_HOME=$(WORK)
+
+SOURCES := $(ROOT)/rtl/sar_channel.sv $(ROOT)/rtl/tiadc_logic.sv \
+	$(addprefix $(FLOW_DIR)/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl preserve.tcl post_cts.tcl)
+TABLES := $(BUILD)/logic_delays_slow.spice $(BUILD)/logic_delays_fast.spice
+
+.PHONY: all route tables clean
+
+all: route tables
+
+route: $(RESULTS)/6_final.odb
+
+tables: $(TABLES)
+
+# Every run starts from an empty work folder, so that a rebuild gives the same layout
+$(RESULTS)/6_final.odb: $(SOURCES)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(WORK)
+	mkdir -p $(WORK)
+	$(ORFS) finish > $(BUILD)/orfs.log 2>&1 || { tail -40 $(BUILD)/orfs.log; echo "the ORFS flow failed, see $(BUILD)/orfs.log"; exit 1; }
+	@test -f $@ || { echo "the ORFS flow wrote no $@"; exit 1; }
+
+$(TABLES) &: $(RESULTS)/6_final.odb $(FLOW_DIR)/sta.tcl $(FLOW_DIR)/timing.py $(FLOW_DIR)/delay_tables.py
+	cd $(ROOT) && $(PYTHON) -m flow.delay_tables --out $(BUILD)
+
+clean:
+	rm -rf $(BUILD)

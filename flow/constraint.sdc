@@ -1,0 +1,86 @@
+current_design tiadc_logic
+
+# Bench clock
+create_clock -name clk -period 10 [get_ports CLK]
+
+# The comparator-ready loops get their clocks only once the tree of CLK is
+# built, because a tree on them would put its buffers in every decision.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  create_clock -name ready_a -period 1.5 [get_ports {OUTA_P OUTA_N}]
+  create_clock -name ready_b -period 1.5 [get_ports {OUTB_P OUTB_N}]
+  set_propagated_clock [all_clocks]
+}
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.005 [all_outputs]
+set_load 0.025 [get_ports {CLKC_A CLKC_B}]
+set_load 0.010 [get_ports {DA_P[*] DA_N[*] DB_P[*] DB_N[*]}]
+
+# A select rises up to 3 ns after a falling CLK and falls within 0.2 ns to 0.6 ns
+set_input_delay -clock clk -clock_fall -min 0.2 [get_ports {PHI_A PHI_B RST_N}]
+set_input_delay -clock clk -clock_fall -max 3.0 -rise [get_ports {PHI_A PHI_B RST_N}]
+set_input_delay -clock clk -clock_fall -max 0.6 -fall [get_ports {PHI_A PHI_B}]
+set_input_delay -clock clk -clock_fall -max 3.0 -fall [get_ports RST_N]
+set_input_delay -clock clk -min 0.0 [get_ports {OFFSET_A[*] OFFSET_B[*] TEST}]
+set_input_delay -clock clk -max 2.0 [get_ports {OFFSET_A[*] OFFSET_B[*] TEST}]
+
+set_output_delay -clock clk -min 0.0 [get_ports {DOUT[*] DOUT_B[*] DCH DVALID CUTS[*]}]
+set_output_delay -clock clk -max 2.0 [get_ports {DOUT[*] DOUT_B[*] DCH DVALID CUTS[*]}]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  # CLKC falls on either comparator output straight away, so its fall never
+  # waits for the delay line. Its rise always waits for it, so the settling window is
+  # timed through the delay line.
+  set settle_outputs [get_pins -of_objects [get_cells -filter "ref_name =~ sg13g2_dlygate4sd*" *] -filter "direction == output"]
+
+  foreach {channel dac} {a A b B} {
+    set clock ready_$channel
+    set decisions [get_ports "OUT${dac}_P OUT${dac}_N"]
+    set clkc [get_ports CLKC_$dac]
+
+    # A DAC bit settles to a quarter LSB in 0.25 ns after its edge
+    set_output_delay -clock $clock -min 0.0 [get_ports "D${dac}_P[*] D${dac}_N[*] DONE_$dac"]
+    set_output_delay -clock $clock -max 0.25 [get_ports "D${dac}_P[*] D${dac}_N[*] DONE_$dac"]
+
+    # CLKC is the ready clock itself on its way back to the comparator. Its
+    # fall is the logic's share of each decision, and its rise after the
+    # comparator's reset must come late enough for the DAC to settle at the
+    # fast corner.
+    set_output_delay -clock $clock 0.0 $clkc
+    set_max_delay 0.5 -rise_from $decisions -fall_to $clkc
+    set_false_path -fall_through $settle_outputs -fall_to $clkc
+    set_max_delay 1.2 -fall_from $decisions -rise_to $clkc
+    set_min_delay 0.35 -fall_from $decisions -rise_through $settle_outputs -rise_to $clkc
+
+    # CLK and the ready loop are asynchronous, so each crossing gets a bound.
+    # The DAC must be back at VREFN well before the channel samples, 5 ns
+    # after the CLK edge that clears it. The code must reach the output stage
+    # in the 1.8 ns that the slowest conversion (eighth decision 13.8 ns after
+    # its sampling edge at slow_hot) leaves before the CLK edge.
+    set_max_delay -ignore_clock_latency 2.5 -from [get_clocks clk] -to [get_clocks $clock]
+    set_max_delay -ignore_clock_latency 1.8 -from [get_clocks $clock] -to [get_clocks clk]
+
+    # The upper code bits and the pointer's upper positions change at the
+    # seventh decision at the latest, which comes at least one decision
+    # earlier: 1.15 ns for the eighth comparator decision and 0.8 ns of reset,
+    # logic and DAC settling at slow_cold. Only the last bit and DONE change
+    # at the eighth and keep the 1.8 ns.
+    set upper_bits [get_cells -regexp [format {channel_%s\.(dn\[[0-6]\]|token\[[2-8]\])\$.*} $channel]]
+    set_max_delay -ignore_clock_latency 3.7 -from $upper_bits -to [get_clocks clk]
+
+    set_false_path -hold -from [get_clocks clk] -to [get_clocks $clock]
+    set_false_path -hold -from [get_clocks $clock] -to [get_clocks clk]
+  }
+
+  # The reset is released while both channels are idle, and a channel
+  # converts only after it has tracked
+  set_false_path -from [get_ports RST_N] -to [get_clocks {ready_a ready_b}]
+
+  # A rising select never sets the clear, because the tracking flop that it
+  # is ANDed with is low while the select rises
+  set_false_path -rise_from [get_ports {PHI_A PHI_B}] -to [get_clocks {ready_a ready_b}]
+}

@@ -1,0 +1,45 @@
+# Timing of the routed logic at one Liberty corner, for benches/flow.py and
+# flow/delay_tables.py. Every figure goes out as a line of its own.
+
+foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SPEF FLOW_SDC} {
+  if {![info exists ::env($name)] || ![file readable $::env($name)]} {
+    puts stderr "sta.tcl: $name is not set or not readable"
+    exit 1
+  }
+}
+
+read_liberty $::env(FLOW_LIBERTY)
+read_db $::env(FLOW_ODB)
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_SDC)
+read_spef $::env(FLOW_SPEF)
+
+# Slack with the SDC's derates
+puts "setup_slack [sta::format_time [sta::worst_slack_cmd max] 4]"
+puts "hold_slack [sta::format_time [sta::worst_slack_cmd min] 4]"
+report_checks -path_delay min_max -group_path_count 3 -format end
+
+# CLKC's rise through the delay line, early, for the settling window
+set settle [get_pins -of_objects [get_cells -filter "ref_name =~ sg13g2_dlygate4sd*" *] -filter "direction == output"]
+foreach port {CLKC_A CLKC_B} {
+  puts "settle_rise $port"
+  report_checks -path_delay min -through $settle -rise_to [get_ports $port] -format end -digits 4
+}
+
+# Arrivals at the analog ports, derated and then nominal. Asynchronous
+# clears are timed as paths here, because the DAC bits fall through them.
+set sta_preset_clear_arcs_enabled 1
+set ports [get_ports {CLKC_A CLKC_B DA_* DB_* DONE_* DOUT* DCH DVALID CUTS*}]
+foreach derate {derated nominal} {
+  if {$derate == "nominal"} {
+    set_timing_derate -early 1.0
+    set_timing_derate -late 1.0
+  }
+  foreach port $ports {
+    puts "arrivals $derate [get_name $port]"
+    report_arrival -digits 4 $port
+  }
+}
+foreach clock {clk ready_a ready_b} {
+  puts "waveform $clock [get_property [get_clocks $clock] period]"
+}

@@ -1,0 +1,1 @@
+"""Production test procedure of the converter."""
