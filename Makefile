@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Cores of each configuration when both run side by side
-JOBS_TIADC ?= 6
+JOBS_TIADC ?= 7
 JOBS_SAMPLER ?= 2
 
 .PHONY: all python cosim model flow layout layout-plot symmetry test pytest signoff adc-tt adc-tolerance comparator-sweep crossings clean

@@ -207,8 +207,9 @@ def eighth_decision_ns(done, codes, period):
             earlier = edges[edges < when]
             if earlier.size and when - earlier[-1] < 2 * period:
                 longest = max(longest, when - earlier[-1])
+    # Every conversion cut: the row that reads this figure finds it missing and fails
     if longest == 0.0:
-        raise ValueError("no eighth decision was seen")
+        return None
     return longest * 1e9
 
 
@@ -283,7 +284,11 @@ def main():
     print(f"offset_lsb = {fit.offset - 127.5:.3f}")
     print(f"analog_power_uw = {power_uw:.2f}")
     print(f"cut_conversions = {cuts}")
-    print(f"eighth_decision_ns = {eighth_decision_ns(done, codes, timing.period):.4f}")
+    longest = eighth_decision_ns(done, codes, timing.period)
+    if longest is None:
+        print("no conversion reached its eighth decision", file=sys.stderr)
+    else:
+        print(f"eighth_decision_ns = {longest:.4f}")
     print(f"codes = {len(codes)}")
 
     # The noiseless model on the same input, with its parameters from block runs at this corner

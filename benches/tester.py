@@ -36,8 +36,8 @@ def main():
             estimate = measure(record.code_a, record.code_b, FREQUENCY).skew_s
             truth = own_skew + injected_ps * 1e-12
             ratio = skew_error_ratio(estimate, truth)
-            print(f"# injected {injected_ps} ps, seed {seed}: true {truth * 1e12:.3f} ps, "
-                  f"estimate {estimate * 1e12:.3f} ps, error ratio {ratio:.3f}")
+            print(f"injected {injected_ps} ps, seed {seed}: true {truth * 1e12:.3f} ps, "
+                  f"estimate {estimate * 1e12:.3f} ps, error ratio {ratio:.3f}", file=sys.stderr)
             if ratio >= worst[0]:
                 worst = (ratio, (injected_ps, seed, estimate - truth))
 

@@ -21,7 +21,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The DAC range equals full scale and the offset is subtracted after quantisation, so a 0 dBFS tone clips by the channel's offset.
      - serious
      - Every SINAD and SNDR figure uses a -0.5 dBFS tone, leaving 7 LSB. Codes saturate before the subtraction.
-     - ``adc`` bench uses -0.5 dBFS. The model test with a forced 6 LSB offset and the ``sndr`` row at fast_hot wait for the model (pending).
+     - ``adc`` and ``model`` benches use -0.5 dBFS. ``tests/test_model_correction.py`` forces 6 LSB of offset on one channel: the model gives under 32 dB before the tester's correction and over 46 dB after it. The ``sndr`` row runs the same correction on 20 mismatch samples at every corner.
    * - R3
      - While tracking 0.85 V the boosted gate reaches about 2 V, and the pull-downs would see up to 2 V across drain and gate.
      - serious
@@ -51,7 +51,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - Reset is released on the edge that clocks the divider, so one channel can start converting a top plate that never tracked.
      - moderate
      - A channel is armed only after it has tracked since reset.
-     - ``adc`` bench: a conversion of an untracked plate never decides and would count as cut. The Icarus reset case waits for the logic bench (pending).
+     - ``adc`` bench: a conversion of an untracked plate never decides and would count as cut. The ``logic`` bench's reset test (``tb/tiadc_reset_tb.sv``) releases reset with PHI_B falling 0.3 ns later and fails on any unknown output.
    * - R9
      - The co-simulation carries slow logic delays at every corner, so a settling delay that is too short at the fast corner never shows.
      - moderate
@@ -71,12 +71,12 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - In TEST mode, channel A's code and channel B's are ready on alternate edges, so a tester may pair A with the B sample taken 10 ns earlier, and reads about 408 ps of false skew.
      - serious
      - In TEST mode the logic holds A's code and updates DOUT and DOUT_B together on B's edge, so A's code is always paired with the B sample taken 10 ns after it, and DVALID marks only those edges.
-     - The logic is changed. No committed bench runs TEST mode yet, and the tester row must run from these outputs (pending).
+     - The ``logic`` bench checks every TEST-mode pair against the model's held values, and the ``tester`` and ``model`` benches take their codes from the TEST outputs in the order that the logic gives them.
    * - S3
      - Two independent four-parameter fits give a phase difference with a sigma of about 0.27 ps at 16384 samples, so the tester row can pass or fail by luck.
      - moderate
      - After the per-channel fits, both channels are refitted at one common frequency, and the tester row takes the worst error over several noise seeds.
-     - Not built yet: the tester is pending.
+     - ``tester/procedure.py`` refits at one common frequency. The ``tester`` bench takes the worst error over four injected skews and three noise seeds, and ``tests/test_tester.py`` checks both signs of skew, the aliased tone and mis-paired records.
    * - T1
      - Priced from the first landing's runs, with 28 % more for the extracted sampler, the planned benches come to about 410 CPU minutes (56 minutes on 8 cores), and a slow-corner adc run on the extracted sampler passes its 20-minute limit.
      - serious
@@ -86,7 +86,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - A parameter set of the model built from a two-ramp transient, an offset search and a sampled sine costs 2 to 3 CPU minutes, so the model bench's 80 sets cost 150 to 250.
      - serious
      - One ngspice session a set, the offset by bisection with ``alterparam``, the nonlinearity from a DC sweep of the switch, the noise from ``.noise``.
-     - Not built yet: the model is pending. The ``comparator_offset`` bench already finds the offset by bisection inside one run.
+     - ``model/parameters.py`` takes a set from one session, with the comparator searched by ``alter`` in place of ``alterparam`` and ``reset``, which reloaded the core at about 10 s a step. A DC sweep can't hold a bootstrapped switch on, so the nonlinearity comes from the tracking lag behind a slow sweep. A set costs 70 to 100 CPU seconds, so the model bench is the largest item of CI (README).
    * - T3
      - At reltol 1e-4 the sfdr figures are 85 to 97 dBc and the simulator's own spurs sit near 93 dBc, so no tolerance judged against the figure can be met.
      - serious

@@ -54,7 +54,17 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_max_delay 0.5 -rise_from $decisions -fall_to $clkc
     set_false_path -fall_through $settle_outputs -fall_to $clkc
     set_max_delay 1.2 -fall_from $decisions -rise_to $clkc
-    set_min_delay 0.35 -fall_from $decisions -rise_through $settle_outputs -rise_to $clkc
+
+    # The DAC settles 0.23 ns after its bit rises at fast_hot and the
+    # comparator resets in 0.07 ns, and we allow the bit to rise up to 0.17 ns
+    # after CLKC falls at the fast corner. flow.settling_margin_ns checks the
+    # routed window itself.
+    set_min_delay 0.33 -fall_from $decisions -rise_through $settle_outputs -rise_to $clkc
+
+    # DONE rises on a decision and falls only through the clear, so its fall
+    # never starts on a ready edge
+    set done_flop [get_cells -regexp [format {channel_%s\.token\[0\]\$.*} $channel]]
+    set_false_path -from [get_clocks $clock] -fall_through [get_pins -of_objects $done_flop -filter "direction == output"]
 
     # CLK and the ready loop are asynchronous, so each crossing gets a bound.
     # The DAC must be back at VREFN well before the channel samples, 5 ns
@@ -72,15 +82,18 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set upper_bits [get_cells -regexp [format {channel_%s\.(dn\[[0-6]\]|token\[[2-8]\])\$.*} $channel]]
     set_max_delay -ignore_clock_latency 3.7 -from $upper_bits -to [get_clocks clk]
 
-    set_false_path -hold -from [get_clocks clk] -to [get_clocks $clock]
+    # The conversion starts on the falling CLK, and the first CLKC must not
+    # rise before the switch has opened, 0.145 ns after that edge at
+    # fast_hot. The hold exception below leaves CLKC out so that this bound is
+    # checked.
+    set_min_delay 0.3 -fall_from [get_clocks clk] -rise_to $clkc
+
+    set_false_path -hold -from [get_clocks clk] -to [concat [all_registers -clock $clock] \
+      [get_ports "D${dac}_P[*] D${dac}_N[*] DONE_$dac"]]
     set_false_path -hold -from [get_clocks $clock] -to [get_clocks clk]
   }
 
   # The reset is released while both channels are idle, and a channel
   # converts only after it has tracked
   set_false_path -from [get_ports RST_N] -to [get_clocks {ready_a ready_b}]
-
-  # A rising select never sets the clear, because the tracking flop that it
-  # is ANDed with is low while the select rises
-  set_false_path -rise_from [get_ports {PHI_A PHI_B}] -to [get_clocks {ready_a ready_b}]
 }

@@ -13,14 +13,15 @@ set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
 read_spef $::env(FLOW_SPEF)
 
-# Each channel decides eight times in its 20 ns cycle. The ready clocks are
-# redefined at that rate on both comparator outputs, which counts every
-# decision on both sides and so bounds the flops' clock power from above.
-create_clock -name ready_a -period 2.5 [get_ports {OUTA_P OUTA_N}]
-create_clock -name ready_b -period 2.5 [get_ports {OUTB_P OUTB_N}]
+# Each channel decides eight times in its 20 ns cycle, and either comparator
+# output rises on about half of the decisions, so each is a 5 ns clock on
+# average. The OR that clocks the pointer then runs at twice that rate.
+create_clock -name ready_a -period 5.0 [get_ports {OUTA_P OUTA_N}]
+create_clock -name ready_b -period 5.0 [get_ports {OUTB_P OUTB_N}]
 set_propagated_clock [all_clocks]
 
-# Data nets switch 0.2 times every 2.5 ns, more than the codes and DAC bits do
+# Data nets switch 0.2 times a clock period, more than the codes and DAC
+# bits do, which change once a conversion
 set_power_activity -global -activity 0.2 -duty 0.5
 
 report_power -digits 6

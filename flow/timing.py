@@ -138,11 +138,14 @@ def path_delays(timing, derate="nominal"):
 
     CLKC falls as soon as either comparator output rises, so its fall takes the earliest arrival
     (the gate's controlling input); every other edge waits for its latest input and takes the latest."""
-    clkc_fall, clkc_rise, dac_rise, dac_fall, done_rise, done_fall = [], [], [], [], [], []
+    clkc_fall, clkc_rise, dac_rise, dac_fall, done_rise, done_fall, start = [], [], [], [], [], [], []
     for channel, letter in CHANNELS.items():
         clock = f"ready_{channel}"
         clkc_fall.append(_delay(timing, derate, f"CLKC_{letter}", clock, "rise", "fall", "early"))
         clkc_rise.append(_delay(timing, derate, f"CLKC_{letter}", clock, "fall", "rise", "late"))
+        # The first CLKC rise of a conversion, through the start gate. Its latest arrival runs
+        # through the clear's recovery arcs, which never raise CLKC, so the earliest is taken.
+        start.append(_delay(timing, derate, f"CLKC_{letter}", "clk", "fall", "rise", "early"))
         for side in ("P", "N"):
             for bit in range(7):
                 port = f"D{letter}_{side}[{bit}]"
@@ -157,6 +160,7 @@ def path_delays(timing, derate="nominal"):
         "dac_path": (max(dac_rise), max(dac_fall)),
         "word_path": (max(word_rise), max(word_fall)),
         "done_path": (max(done_rise), max(done_fall)),
+        "start": max(start),
     }
 
 

@@ -110,9 +110,9 @@ def parameter_text(parameters):
     return "\n".join(lines) + "\n"
 
 
-def logic_delays(corner):
+def logic_delays(corner, table=None):
     """CLKC rise and fall and the output word delay of the logic, from a co-simulation delay table."""
-    text = DELAYS.with_name(DELAYS.name.format(corner)).read_text()
+    text = Path(table or DELAYS.with_name(DELAYS.name.format(corner))).read_text()
     delays = {}
     for path in ("clkc_path", "word_path"):
         found = re.search(rf"^\.model\s+{path}\s+d_buffer\(rise_delay=(\S+)\s+fall_delay=(\S+)\)", text, re.M)

@@ -1,12 +1,12 @@
 `timescale 1ps / 1ps
 
-// Asynchronous SAR controller of one channel. A falling select starts the
-// conversion once the channel has tracked since reset, and from then on the
-// comparator paces the loop. Each decision sets its DAC bit and drops CLKC,
-// and CLKC rises again through the settling delay line once the comparator
-// has reset. We clear everything when the channel starts tracking again, and
-// the output stage reads the code on that same rising CLK, filled if the
-// eighth decision has not come by then.
+// Asynchronous SAR controller of one channel. The falling CLK that ends the
+// channel's tracking phase starts the conversion, once the channel has
+// tracked since reset, and from then on the comparator paces the loop. Each
+// decision sets its DAC bit and drops CLKC, and CLKC rises again through the
+// settling delay line once the comparator has reset. We clear everything when
+// the channel starts tracking again, and the output stage reads the code on
+// that same rising CLK, filled if the eighth decision has not come by then.
 
 module sar_channel #(
   parameter int unsigned SETTLE_STAGES = 2
@@ -25,7 +25,9 @@ module sar_channel #(
 );
 
   logic       tracking;
+  logic       sampled;
   logic       clear;
+  logic       open;
   logic       ready;
   logic       run;
   logic [8:0] token;
@@ -42,13 +44,22 @@ module sar_channel #(
       armed    <= armed | phi;
     end
 
-  // The clear is taken from the tracking flop rather than from CLK, so that
-  // it comes after the edge on which the output stage reads the code. It
-  // lasts until the select falls, where the conversion starts.
-  assign clear = !rst_n || (tracking && phi);
+  // end of the tracking phase
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) sampled <= 1'b0;
+    else        sampled <= tracking;
 
-  // comparator clock
-  assign run = armed && !clear && !done;
+  // The clear is taken from flops rather than from CLK, so that it comes
+  // after the edge on which the output stage reads the code, and STA times
+  // it as data. It ends on the falling CLK, about 1 ns before the select
+  // falls at the slow corner. The SDC keeps CLKC from rising before the
+  // switch has opened.
+  assign open  = !tracking || sampled;
+  assign clear = !rst_n || !open;
+
+  // Run is steady while the conversion starts, so the falling CLK reaches
+  // CLKC through open alone, which the clock gate takes on its own gate.
+  assign run = armed && rst_n && !done;
 
   sar_clock_gate #(
     .SETTLE_STAGES(SETTLE_STAGES)
@@ -56,6 +67,7 @@ module sar_channel #(
     .outp (outp),
     .outn (outn),
     .run  (run),
+    .open (open),
     .clkc (clkc),
     .ready(ready)
   );
@@ -107,6 +119,7 @@ module sar_clock_gate #(
   input  logic outp,
   input  logic outn,
   input  logic run,
+  input  logic open,
   output logic clkc,
   output logic ready
 );
@@ -114,6 +127,7 @@ module sar_clock_gate #(
 
 `ifdef SYNTHESIS
   logic [SETTLE_STAGES:0] tap;
+  logic                   enabled;
   logic                   hold_n;
 
   (* keep *) sg13g2_nor2_1 loop_ready (
@@ -129,8 +143,14 @@ module sar_clock_gate #(
     );
   end
 
-  (* keep *) sg13g2_nand2_1 loop_hold (
+  (* keep *) sg13g2_and2_1 loop_start (
     .A(run),
+    .B(open),
+    .X(enabled)
+  );
+
+  (* keep *) sg13g2_nand2_1 loop_hold (
+    .A(enabled),
     .B(tap[SETTLE_STAGES]),
     .Y(hold_n)
   );
@@ -149,7 +169,7 @@ module sar_clock_gate #(
   );
 `else
   assign ready = outp || outn;
-  assign clkc  = run && !ready;
+  assign clkc  = run && open && !ready;
 `endif
 
 endmodule

@@ -1,6 +1,6 @@
 * Co-simulated SAR logic with a delay element on each output path
 
-* The path models (clkc_path, dac_path, word_path, done_path) come from one of the delay
+* The path models (start_path, clkc_path, dac_path, word_path, done_path) come from one of the delay
 * tables, rtl/logic_delays_slow.spice or rtl/logic_delays_fast.spice, which the deck includes.
 * The library is loaded from the run folder as tiadc_cosim.so.
 
@@ -16,8 +16,11 @@ ABRIDGE_IN [CLK RST_N PHI_A PHI_B OUTA_P OUTA_N OUTB_P OUTB_N]
 + [d_clk d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 
+* The falling CLK starts a conversion through a longer path than CLKC's settling rise
+ADLY_START d_clk d_clk_start start_path
+
 * One input vector and one output vector, in the order of tiadc_cosim
-ALOGIC [d_clk d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n]
+ALOGIC [d_clk_start d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n]
 + [z_clkc_a z_clkc_b z_da_p0 z_da_p1 z_da_p2 z_da_p3 z_da_p4 z_da_p5 z_da_p6 z_da_n0 z_da_n1 z_da_n2 z_da_n3 z_da_n4 z_da_n5 z_da_n6 z_db_p0 z_db_p1 z_db_p2 z_db_p3 z_db_p4 z_db_p5 z_db_p6 z_db_n0 z_db_n1
 + z_db_n2 z_db_n3 z_db_n4 z_db_n5 z_db_n6 z_dout0 z_dout1 z_dout2 z_dout3 z_dout4 z_dout5 z_dout6 z_dout7 z_dch z_dvalid z_done_a z_done_b z_cuts0 z_cuts1 z_cuts2 z_cuts3 z_cuts4 z_cuts5 z_cuts6 z_cuts7] logic
 .model logic d_cosim(simulation="./tiadc_cosim.so" delay=10e-12)

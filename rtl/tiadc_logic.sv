@@ -41,21 +41,24 @@ module tiadc_logic #(
   logic       armed_b;
   logic [7:0] code_a;
   logic [7:0] code_b;
-  logic [7:0] corrected_a;
-  logic [7:0] corrected_b;
   logic [7:0] corrected_a_low;
   logic [7:0] corrected_a_high;
   logic [7:0] corrected_b_low;
   logic [7:0] corrected_b_high;
   logic       close_a;
   logic       close_b;
-  logic       cut_a;
-  logic       cut_b;
   logic [7:0] cuts_plus_one;
   logic [7:0] cuts_plus_two;
+  logic [7:0] cuts_none_done;
+  logic [7:0] cuts_a_done;
+  logic [7:0] cuts_b_done;
   logic [7:0] cuts_next;
   logic [7:0] held_a;
   logic       held_a_valid;
+  logic [7:0] word_low;
+  logic [7:0] word_high;
+  logic [7:0] word;
+  logic       last;
 
   // channels
   sar_channel #(
@@ -110,27 +113,65 @@ module tiadc_logic #(
   assign corrected_b_low  = correct({code_b[7:1], 1'b0}, OFFSET_B);
   assign corrected_b_high = correct({code_b[7:1], 1'b1}, OFFSET_B);
 
-  assign corrected_a = code_a[0] ? corrected_a_high : corrected_a_low;
-  assign corrected_b = code_b[0] ? corrected_b_high : corrected_b_low;
-
   // A channel's conversion window closes on the rising CLK that starts its
   // tracking. The first one after reset closes no conversion.
   assign close_a = PHI_A && armed_a;
   assign close_b = PHI_B && armed_b;
 
-  assign cut_a = close_a && !DONE_A;
-  assign cut_b = close_b && !DONE_B;
-
   // cut count, saturating at 255
   assign cuts_plus_one = (CUTS == 8'hff) ? 8'hff : CUTS + 8'd1;
   assign cuts_plus_two = (CUTS >= 8'hfe) ? 8'hff : CUTS + 8'd2;
 
-  always_comb
-    case ({cut_a, cut_b})
-      2'b00:   cuts_next = CUTS;
-      2'b11:   cuts_next = cuts_plus_two;
-      default: cuts_next = cuts_plus_one;
-    endcase
+  // A closing channel without DONE counts one cut. DONE comes with the
+  // eighth decision, so we form the count for each pair of flags and let
+  // them select at the flops.
+  always_comb begin
+    cuts_none_done = CUTS;
+    if (close_a && close_b)
+      cuts_none_done = cuts_plus_two;
+    else if (close_a || close_b)
+      cuts_none_done = cuts_plus_one;
+  end
+
+  assign cuts_a_done = close_b ? cuts_plus_one : CUTS;
+  assign cuts_b_done = close_a ? cuts_plus_one : CUTS;
+
+  done_select select_cuts (
+    .none_done(cuts_none_done),
+    .a_done   (cuts_a_done),
+    .b_done   (cuts_b_done),
+    .both_done(CUTS),
+    .done_a   (DONE_A),
+    .done_b   (DONE_B),
+    .cuts     (cuts_next)
+  );
+
+  // next output word for either value of the last bit
+  always_comb begin
+    word_low  = DOUT;
+    word_high = DOUT;
+    if (TEST) begin
+      if (close_b) begin
+        word_low  = held_a;
+        word_high = held_a;
+      end
+    end else if (close_b) begin
+      word_low  = corrected_b_low;
+      word_high = corrected_b_high;
+    end else if (close_a) begin
+      word_low  = corrected_a_low;
+      word_high = corrected_a_high;
+    end
+  end
+
+  assign last = close_b ? code_b[0] : code_a[0];
+
+  last_bit_select select_word (
+    .low  (word_low),
+    .high (word_high),
+    .last (last),
+    .word (word)
+  );
 
   // output stage
   always_ff @(posedge CLK or negedge RST_N)
@@ -154,7 +195,6 @@ module tiadc_logic #(
         DCH    <= 1'b0;
 
         if (close_b) begin
-          DOUT         <= held_a;
           DOUT_B       <= code_b;
           held_a_valid <= 1'b0;
         end
@@ -163,18 +203,96 @@ module tiadc_logic #(
         DOUT_B       <= '0;
         held_a_valid <= 1'b0;
 
-        if (close_a) begin
-          DOUT <= corrected_a;
-          DCH  <= 1'b0;
-        end
+        if (close_a)
+          DCH <= 1'b0;
 
-        if (close_b) begin
-          DOUT <= corrected_b;
-          DCH  <= 1'b1;
-        end
+        if (close_b)
+          DCH <= 1'b1;
       end
 
+      DOUT <= word;
       CUTS <= cuts_next;
     end
+
+endmodule
+
+
+// Output word chosen by the last bit. Synthesis gets one kit multiplexer a
+// bit in front of the output flops, because the last bit arrives 1.8 ns
+// before the CLK edge and would otherwise be mapped into the depth of the
+// offset correction.
+
+module last_bit_select (
+  input  logic [7:0] low,
+  input  logic [7:0] high,
+  input  logic       last,
+  output logic [7:0] word
+);
+
+`ifdef SYNTHESIS
+  for (genvar k = 0; k < 8; k++) begin : bit_select
+    (* keep *) sg13g2_mux2_1 select (
+      .A0(low[k]),
+      .A1(high[k]),
+      .S (last),
+      .X (word[k])
+    );
+  end
+`else
+  assign word = last ? high : low;
+`endif
+
+endmodule
+
+
+// Cut count chosen by the DONE flags, with the same kit cells for the same
+// reason as the last bit. Each flag reaches the eight selects through a
+// buffer of its own, so that a buffer tree on the flags never sits between
+// the pointer and the DONE port.
+
+module done_select (
+  input  logic [7:0] none_done,
+  input  logic [7:0] a_done,
+  input  logic [7:0] b_done,
+  input  logic [7:0] both_done,
+  input  logic       done_a,
+  input  logic       done_b,
+  output logic [7:0] cuts
+);
+
+`ifdef SYNTHESIS
+  logic select_a;
+  logic select_b;
+
+  (* keep *) sg13g2_buf_4 done_a_buffer (
+    .A(done_a),
+    .X(select_a)
+  );
+
+  (* keep *) sg13g2_buf_4 done_b_buffer (
+    .A(done_b),
+    .X(select_b)
+  );
+
+  for (genvar k = 0; k < 8; k++) begin : bit_select
+    (* keep *) sg13g2_mux4_1 select (
+      .A0(none_done[k]),
+      .A1(a_done[k]),
+      .A2(b_done[k]),
+      .A3(both_done[k]),
+      .S0(select_a),
+      .S1(select_b),
+      .X (cuts[k])
+    );
+  end
+`else
+  always_comb
+    case ({done_b, done_a})
+      2'b00:   cuts = none_done;
+      2'b01:   cuts = a_done;
+      2'b10:   cuts = b_done;
+      default: cuts = both_done;
+    endcase
+`endif
 
 endmodule

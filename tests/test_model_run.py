@@ -139,12 +139,15 @@ def test_slow_comparator_cuts_conversions(tmp_path):
     assert np.all(record.raw_code[a] % 16 == 8)
 
 
-def test_late_selects_shorten_the_conversion_window(tmp_path):
-    # The eighth decision comes 14.3 ns after the select falls, with steps of 1.83 ns
-    slow = parameters(a__decision_s=0.8e-9, a__decision_tau_s=0.0)
-    assert run(tmp_path / "early", slow).cuts == 0
-    slow["select_delay_s"] = 1.3e-9
-    assert run(tmp_path / "late", slow).cuts > 60
+def test_conversion_starts_on_the_sampling_edge(tmp_path):
+    # The clear ends on the falling CLK, so a select that falls 1 ns later takes nothing
+    # from the conversion window and changes no code
+    steady = parameters(a__decision_s=0.5e-9, a__decision_tau_s=0.0, b__decision_s=0.5e-9, b__decision_tau_s=0.0)
+    early = run(tmp_path / "early", steady)
+    steady["select_delay_s"] = 1.3e-9
+    late = run(tmp_path / "late", steady)
+    assert early.cuts == 0 and late.cuts == 0
+    assert np.array_equal(early.code, late.code)
 
 
 # TEST mode
@@ -221,9 +224,20 @@ def test_output_files():
         parse_output((CASES / "model_output_good.txt").read_text(), test=True)
 
 
-def test_logic_delays_from_the_tables():
+def test_logic_delays_from_a_table():
+    delays = logic_delays("slow", CASES / "logic_delays_hand.spice")
+    # Each delay element leaves out the 35 ps of d_cosim and the bridge
+    assert delays["clkc_rise"] == pytest.approx(656e-12)
+    assert delays["clkc_fall"] == pytest.approx(276e-12)
+    assert delays["word"] == pytest.approx(538e-12)
+
+
+def test_logic_delays_of_both_corners_are_read():
     slow, fast = logic_delays("slow"), logic_delays("fast")
-    assert slow["clkc_rise"] == pytest.approx(656e-12)
-    assert slow["clkc_fall"] == pytest.approx(276e-12)
-    assert slow["word"] == pytest.approx(538e-12)
-    assert fast["clkc_rise"] == pytest.approx(272e-12)
+    for name in ("clkc_rise", "clkc_fall", "word"):
+        assert 0 < fast[name] < slow[name] < 3e-9
+
+
+def test_table_without_a_path_fails():
+    with pytest.raises(ValueError):
+        logic_delays("slow", CASES / "logic_delays_no_clkc.spice")
