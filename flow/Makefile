@@ -8,7 +8,8 @@ WORK := $(BUILD)/work
 RESULTS := $(WORK)/results/ihp-sg13g2/tiadc_logic/base
 PYTHON ?= python3
 
-ORFS = $(MAKE) --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile \
+# ORFS's own rules are not safe under a parallel make, so it runs with one job whatever the caller's -j
+ORFS = $(MAKE) -j 1 --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(FLOW_DIR)/config.mk WORK_HOME=$(WORK)
 
 SOURCES := $(ROOT)/rtl/sar_channel.sv $(ROOT)/rtl/tiadc_logic.sv \
