@@ -44,9 +44,10 @@ def corrected_run(parameters, workdir, seed, samples=SAMPLES):
     raw = run_model(parameters, workdir / "uncorrected", noise_seed=seed + 1, **common)
     corrected = run_model(parameters, workdir / "corrected", noise_seed=seed + 1,
                           offset_a=report.offset_code_a, offset_b=report.offset_code_b, **common)
+    # A cut conversion is part of the converter's error and stays in the record; the count is printed
     for name, record in (("uncorrected", raw), ("corrected", corrected)):
-        if record.code.size != 2 * samples or int(record.cuts) != 0:
-            raise ValueError(f"{name} run gave {record.code.size} codes and {record.cuts} cut conversions")
+        if record.code.size != 2 * samples:
+            raise ValueError(f"{name} run gave {record.code.size} codes of {2 * samples}")
     return report, raw, corrected
 
 
@@ -60,6 +61,7 @@ def main():
                fmt=["%.6e", "%d", "%d"], header="sampling edge (s), channel, corrected code")
 
     print(f"sndr_db = {sndr_db(corrected):.3f}")
+    print(f"cut_conversions = {int(corrected.cuts)}")
     print(f"sndr_uncorrected_db = {sndr_db(raw):.3f}")
     print(f"offset_a_lsb = {report.a.offset_lsb:.3f}")
     print(f"offset_b_lsb = {report.b.offset_lsb:.3f}")

@@ -55,7 +55,8 @@ XA1 TOP B1 cdac_unit2
 XA0 TOP B0 cdac_unit1
 XAD TOP VREFN cdac_unit1
 
-* 200 fF sets the DAC's share of the top plate near 0.52 with the switch and comparator loads
+* 200 fF gives the DAC about 0.48 of the top plate once the extracted switch and the comparator load it,
+* so full scale is about 0.98 V rather than 1.0 V (bit weights of the model's block runs at tt)
 XCATT TOP VREFN cap_cmim w=11.55u l=11.55u
 
 * Drivers, widths scaled with the load. The MSB PMOS settles 64 LSB to a quarter LSB

@@ -15,7 +15,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - R1
      - The divider toggles on every falling CLK, so a conversion that ends when its select rises gets 10 ns, and slow-corner codes lose their last bits.
      - serious
-     - The deadline is the channel's own next tracking phase (rising CLK while its select is high), 14.7 ns after the select falls.
+     - The deadline is the channel's own next tracking phase (rising CLK while its select is high), 15 ns after its sampling edge, where the conversion now starts (case L2).
      - ``adc`` bench at every corner: ``cut_conversions`` is held at zero by a goal, and ``eighth_decision_ns`` is printed.
    * - R2
      - The DAC range equals full scale and the offset is subtracted after quantisation, so a 0 dBFS tone clips by the channel's offset.
@@ -56,7 +56,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The co-simulation carries slow logic delays at every corner, so a settling delay that is too short at the fast corner never shows.
      - moderate
      - The settling path gets a minimum delay at the fast Liberty corner, and the DAC drivers are sized to settle within it at fast_hot.
-     - Not built yet: the flow's fast-corner report and the DAC settling runs at each corner are pending.
+     - ``flow`` bench: the hold check of that minimum delay at the fast Liberty corner, and the own row ``fast_settling_margin``. ``adc_fast`` runs the whole circuit at fast_hot with the routed fast delays.
    * - R10
      - The circuit fault that must move a model figure reruns the 20-sample sndr row at four corners.
      - moderate
@@ -66,7 +66,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - At fast_hot the logic may give the DAC about 0.1 ns to settle, and no run compares the fast logic's delay with the DAC's settling or the comparator's reset.
      - serious
      - Same as R9. A scratch run of one DAC at ff and 85 C settles an MSB step to a quarter LSB in 0.23 ns from the logic edge, and the comparator bench resets in 0.07 ns at fast_hot. Scaling the logic's slow window of 0.58 ns to the fast corner gives about the same 0.23 ns, so the case is still open.
-     - Not built yet (pending): it needs the flow's fast-corner delay of the settling path.
+     - ``flow`` bench: ``settling_margin_ns`` is the routed CLKC rise less the DAC bit's rise at the fast corner with the 5 % derate, plus the 0.07 ns reset, less the 0.23 ns settling, held at zero or more by ``fast_settling_margin``.
    * - S2
      - In TEST mode, channel A's code and channel B's are ready on alternate edges, so a tester may pair A with the B sample taken 10 ns earlier, and reads about 408 ps of false skew.
      - serious
@@ -110,10 +110,20 @@ The plan of the converter was reviewed before design work by reviewers who had n
    * - E2
      - Found on the first extracted sampler: the clock gate's wiring on the divider's nets delayed the select's fall from 1.05 to 2.37 ns after the CLK edge at slow_hot, which took 1.3 ns from every conversion and left 0.3 ns to the 15 ns deadline.
      - serious
-     - The divider's latch, delay chain and select drivers sit together in the clock gate, and seven of its drivers were resized. The select falls 1.24 to 1.33 ns after CLK at slow_hot and still 0.35 ns after CLKS at ff, 1.32 V and -40 C.
+     - The divider's latch, delay chain and select drivers sit together in the clock gate, and seven of its drivers were resized. The select falls 1.24 to 1.33 ns after CLK at slow_hot and still 0.35 ns after CLKS at ff, 1.32 V and -40 C. Since case L2 the select's fall no longer starts the conversion.
      - ``adc`` bench's conversion_time and cut_conversions rows at every corner.
    * - E3
      - Extraction raised the skew sigma at slow_hot from 0.53 to 0.89 ps, because the select nets carry several times the wire load that the schematic estimated. Mean plus 3 sigma rose from 1.74 to 2.83 ps, close to the 3 ps row.
      - moderate
      - None yet. The row holds at every corner, and the layout fault shows that a one-sided load of 13 fF on OFF moves a channel by 5 ps.
      - ``skew`` bench, 20 samples at four corners on the extracted sampler.
+   * - L1
+     - Found when the logic was first routed: the loop's path delays at the slow Liberty corner were twice the hand estimates, and with them the whole converter cut every conversion at slow_hot.
+     - serious
+     - The loop's gates are placed by hand from the kit's cells, the pointer is a one-hot token, and the last bit selects between two corrected codes in front of the DOUT flops (``doc/failures.md``).
+     - ``flow`` bench at both Liberty corners, and the delay tables that the co-simulation takes from it, kept equal to the routed logic by the ``[[rebuilt]]`` check.
+   * - L2
+     - Starting a conversion on the falling CLK instead of the select's fall (1.24 to 1.33 ns later at slow_hot) gives back a nanosecond, but at the fast corner the first CLKC could rise before the switch has opened, 0.145 ns after the edge at fast_hot.
+     - serious
+     - A minimum delay of 0.3 ns from the falling CLK to CLKC's rise at the fast Liberty corner, 0.51 ns routed. The co-simulation delays the falling CLK into the logic by the routed start path's excess over CLKC's settling rise.
+     - ``flow`` bench's hold slack at the fast corner; ``adc`` bench's conversion_time at every corner; ``tests/test_model_run.py`` shows that a late select no longer changes a code.

@@ -5,7 +5,7 @@ SIGNOFF_FOLDER is the run's folder (build/signoff/tiadc), LABEL names that run o
 Needs matplotlib (requirements-doc.txt), which the benches themselves do not.
 """
 
-import csv
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -98,23 +98,27 @@ def model_spectrum_plot(folder, label):
     plt.close(figure)
 
 
-def skew_plot(values, label):
-    """Each mismatch sample's skew at each corner, with the row's 3 ps bound."""
+def skew_plot(folder, label):
+    """Each mismatch sample's skew at each corner, from the skew bench's run folders."""
     by_corner = defaultdict(list)
-    with open(values) as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] == "skew":
-                by_corner[row["where"].split("/")[0].split(" ")[0]].append(float(row["value"]))
+    for run in sorted(folder.glob("*_sample_*")):
+        found = re.search(r"^skew_ps = (\S+)$", (run / "post.log").read_text(), re.M)
+        if not found:
+            raise ValueError(f"{run} printed no skew_ps")
+        by_corner[run.name.split("_sample_")[0]].append(float(found.group(1)))
     if not by_corner:
-        raise ValueError(f"{values} holds no skew samples")
+        raise ValueError(f"{folder} holds no mismatch samples")
+    corners = sorted(by_corner)
     figure, axes = plt.subplots(figsize=(6, 3))
-    for index, (corner, skews) in enumerate(sorted(by_corner.items())):
+    for index, corner in enumerate(corners):
+        skews = by_corner[corner]
         axes.plot(np.full(len(skews), index) + np.linspace(-0.2, 0.2, len(skews)), skews, "o", markersize=3)
-    axes.set_xticks(range(len(by_corner)), sorted(by_corner))
+    axes.set_xticks(range(len(corners)), corners)
     for bound in (-3, 3):
         axes.axhline(bound, color="gray", linewidth=0.8)
     axes.set_ylabel("skew, B less A (ps)")
-    axes.set_title(f"Skew over mismatch samples, extracted sampler ({label})", fontsize=9)
+    axes.set_title(f"Skew of {sum(map(len, by_corner.values()))} mismatch samples, extracted sampler ({label})",
+                   fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "skew_mismatch.png", dpi=90)
     plt.close(figure)
@@ -140,5 +144,5 @@ if __name__ == "__main__":
     run, label = Path(sys.argv[1]), sys.argv[2]
     adc_plots(run / "spec" / "adc" / "tt", label)
     model_spectrum_plot(run / "spec" / "model" / "tt", label)
-    skew_plot(run / "spec" / "values.csv", label)
+    skew_plot(run / "spec" / "skew", label)
     comparator_plot()

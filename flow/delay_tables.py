@@ -33,12 +33,15 @@ def table(corner, delays):
 
     # The first CLKC rise of a conversion follows the falling CLK through the start gate. CLKC's
     # own element already carries the settling rise, so the CLK input to the logic is delayed
-    # by the difference on its falling edge, which only the start flop uses.
+    # by the difference on its falling edge, which only the start flop uses. The delay sits in
+    # CLK's own input bridge: a digital delay element between a bridge and d_cosim made the
+    # logic see spurious CLK edges.
     start = round(delays["start"] * 1000)
     extra = max(start - round(delays["clkc_path"][0] * 1000), 1)
     lines += ["", f"* The falling CLK reaches the first CLKC rise of a conversion in {start} ps, and the CLK",
               f"* input to the logic falls {extra} ps late to make up the difference to CLKC's own rise.",
-              f".model start_path d_buffer(rise_delay=1e-12 fall_delay={extra}e-12)"]
+              f".model start_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 "
+              f"fall_delay={extra}e-12)"]
     for name, text in PATHS:
         rise, fall = (round(value * 1000) for value in delays[name])
         if min(rise, fall) <= COSIM_OFFSET_PS:

@@ -119,8 +119,11 @@ def logic_delays(corner, table=None):
         if not found:
             raise ValueError(f"no {path} in the {corner} delay table")
         delays[path] = [float(value) + BRIDGE_DELAY_S for value in found.groups()]
+    found = re.search(r"^\.model\s+start_bridge\s+adc_bridge\(.*\sfall_delay=(\S+)\)", text, re.M)
+    if not found:
+        raise ValueError(f"no start_bridge in the {corner} delay table")
     return {"clkc_rise": delays["clkc_path"][0], "clkc_fall": delays["clkc_path"][1],
-            "word": max(delays["word_path"])}
+            "word": max(delays["word_path"]), "start": float(found.group(1))}
 
 
 def parse_output(text, test):

@@ -346,6 +346,7 @@ module tiadc_model (
   logic       clkc_a;
   logic       clkc_b;
   logic       clkc_a_late;
+  logic       clk_logic;
   logic       clkc_b_late;
   logic       outa_p;
   logic       outa_n;
@@ -411,8 +412,18 @@ module tiadc_model (
     .y(clkc_b_late)
   );
 
+  // The falling CLK reaches the logic late by the start path's excess over
+  // CLKC's settling rise, as in the co-simulation
+  model_delay #(
+    .RISE_S(0.0),
+    .FALL_S(0.0)
+  ) start_path (
+    .a(CLK),
+    .y(clk_logic)
+  );
+
   tiadc_logic logic_core (
-    .CLK     (CLK),
+    .CLK     (clk_logic),
     .RST_N   (RST_N),
     .PHI_A   (PHI_A),
     .PHI_B   (PHI_B),

@@ -108,6 +108,7 @@ module tiadc_run;
     required_real("clkc_rise", model.clkc_a_path.rise_s);
     required_real("clkc_fall", model.clkc_a_path.fall_s);
     required_real("word", model.word_s);
+    required_real("start", model.start_path.fall_s);
     required_real("select_delay", model.clock_gate.select_delay_s);
     if (!ok) $fatal(1, "model run: settings incomplete");
 

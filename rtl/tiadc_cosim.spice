@@ -1,6 +1,6 @@
 * Co-simulated SAR logic with a delay element on each output path
 
-* The path models (start_path, clkc_path, dac_path, word_path, done_path) come from one of the delay
+* The models (start_bridge, clkc_path, dac_path, word_path, done_path) come from one of the delay
 * tables, rtl/logic_delays_slow.spice or rtl/logic_delays_fast.spice, which the deck includes.
 * The library is loaded from the run folder as tiadc_cosim.so.
 
@@ -12,12 +12,12 @@
 + DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DCH DVALID DONE_A DONE_B
 + CUTS0 CUTS1 CUTS2 CUTS3 CUTS4 CUTS5 CUTS6 CUTS7
 
-ABRIDGE_IN [CLK RST_N PHI_A PHI_B OUTA_P OUTA_N OUTB_P OUTB_N]
-+ [d_clk d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n] to_logic
+* CLK has its own bridge, whose fall delay (start_bridge) makes up for the start of a
+* conversion taking longer than CLKC's settling rise
+ABRIDGE_CLK [CLK] [d_clk_start] start_bridge
+ABRIDGE_IN [RST_N PHI_A PHI_B OUTA_P OUTA_N OUTB_P OUTB_N]
++ [d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-
-* The falling CLK starts a conversion through a longer path than CLKC's settling rise
-ADLY_START d_clk d_clk_start start_path
 
 * One input vector and one output vector, in the order of tiadc_cosim
 ALOGIC [d_clk_start d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n]

@@ -84,13 +84,14 @@ def test_table_takes_off_the_cosim_offset():
     assert ".model clkc_path d_buffer(rise_delay=565e-12 fall_delay=285e-12)" in text
     assert ".model dac_path d_buffer(rise_delay=215e-12 fall_delay=2065e-12)" in text
     # The start's 950 ps less CLKC's own 600 ps rise, on the CLK input
-    assert ".model start_path d_buffer(rise_delay=1e-12 fall_delay=350e-12)" in text
+    assert ("* input to the logic falls 350 ps late" in text
+            and "rise_delay=1e-12 fall_delay=350e-12)" in text)
 
 
 def test_start_faster_than_the_settling_rise_adds_nothing():
     early = ((0.30, 0.50), (0.40, 0.45), 0.20, 0.25, 0.42, 0.30)
     text = table("fast", path_delays(parse_sta(sta_text(early, early))))
-    assert ".model start_path d_buffer(rise_delay=1e-12 fall_delay=1e-12)" in text
+    assert ".model start_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)" in text
 
 
 def test_garbled_sta_output_fails():

@@ -20,3 +20,4 @@
 * DONE rises from OUTP or OUTN through or2_2, the buf_4 that clocks the pointer and dfrbp_1
 * (641 ps). It falls with the clear, as a DAC bit does (1398 ps).
 .model done_path d_buffer(rise_delay=606e-12 fall_delay=1363e-12)
+.model start_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)

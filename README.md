@@ -67,6 +67,40 @@ The whole-circuit run reads 64 codes at 100 MS/s (32 a channel) of a 48.44 MHz t
 
 The plots are made by `doc/plots.py` from an adc run folder and `doc/comparator_overdrive.csv`.
 
+## The model and its parameters
+
+The model (`model/tiadc_model.sv`) is a real-number SystemVerilog model of the analog blocks around the project's own logic, so offset correction, saturation, DCH, DVALID and the TEST outputs come from the same RTL that is co-simulated and routed. Each channel holds gain * x(t + instant + delay(x)) + pedestal, plus kT/C noise, at its own instant after the falling CLK. The DAC subtracts the channel's own bit weights, and the comparator decides on the held value less its offset, plus its noise, after a decision time that falls with the overdrive. The input ports carry each side's voltage with its first three time derivatives about a time stamp, so the held value is taken at the real-valued instant and a skew of a fraction of a picosecond is resolved. The model runs in Verilator for the benches (16384 samples a channel in about 1.2 s) and in Icarus for the logic's testbenches (about 14 s), and the two give identical codes.
+
+Each bench that needs the model takes its parameters from its own block runs (`model/parameters.py`), in one ngspice session on the extracted sampler with both DACs and both comparators, at the bench's corner and mismatch draw.
+
+| Parameter | How it is measured | tt, nominal | slow_cold, nominal |
+|---|---|---|---|
+| instant | rising and falling ramps of 0.5 mV/ps crossing zero after the edge: half the difference of the held values, over the slope and the gain | 217.3 ps | 358.4 ps |
+| pedestal | half the sum of the same held values | 0.35 mV | 0.43 mV |
+| gain | a held DC level of 0.4 V | 0.982 | 0.983 |
+| bit weights | each bit of each side stepped alone on a held sample | MSB 241.1 mV | MSB 242.7 mV |
+| comparator offset | nine bisection steps over 8 LSB either side, both channels at once, by `alter` in the same session | under 0.01 LSB | under 0.01 LSB |
+| comparator decision | fit of decision time against the logarithm of the bisection's overdrives | 0.45 ns at 1 mV, 43 ps an e-fold | 0.73 ns, 93 ps |
+| comparator noise | estimate from `.noise` of the input pair at its evaluation point, over the time the latch takes to fall | 255 uV | 202 uV |
+| kT/C | estimate from `.noise` of the top plate through a resistor in place of the switch | 113 uV | 96 uV |
+| nonlinearity | lag of each tracking top plate behind a slow sweep, against the input, relative to 0.6 V | -1.6 to +1.7 ps | -4.3 to +4.4 ps |
+
+A bootstrapped switch has no DC on-state, so the nonlinearity comes from the tracking lag behind a 0.25 mV/ps sweep rather than from a DC sweep of the on-resistance. ngspice's devices are silent in transient, so both noise figures are estimates from `.noise`. A set takes 70 to 100 CPU seconds. These figures come from `signoff sim` runs of the parameter set alone on the extracted sampler, outside CI.
+
+The converter's full scale comes out at about 0.98 V rather than 1.0 V, because the DAC holds about 0.48 of the top plate once the extracted switch loads it (`doc/failures.md`).
+
+## The tester
+
+`tester/procedure.py` is the production procedure. It takes TEST-mode pairs, fits a four-parameter sine to each channel on its own 50 MS/s grid, and then refits both at one common frequency, each with its own amplitude, phase and offset. The fits run on the true sampling instants, so a 49 MHz tone that each channel sees aliased to 1 MHz still gives the input's own phase, and the skew is the phase difference over 2 pi f. It reports each channel's offset and gain and the skew, and picks OFFSET_A and OFFSET_B so that their difference is the channels' offset difference rounded to whole LSB. A phase step of more than 50 ps is refused, because it means that the pairs are out of order (pairing A with the B sample taken one period earlier reads about 400 ps).
+
+The `tester` bench runs the model with typical parameters from its own block runs, injects 2, 5, 10 and 20 ps of skew on channel B, takes 16384 pairs a run in the order of the TEST outputs, and repeats each with three noise seeds. It prints the worst error over the larger of 10 % of the true skew and 0.3 ps.
+
+## The logic and its flow
+
+The SAR loop is asynchronous. A comparator output clocks its DAC-bit flops directly, a NOR3 of both outputs drops CLKC one gate after a decision, and CLKC rises again once both outputs are low and a two-stage delay line, fed by its own NOR2, has passed the DAC's settling window. The pointer is a one-hot token clocked by its own OR2. These few gates are the kit's cells placed by hand in the RTL and kept by the flow, because synthesis and repair otherwise put the pointer's fanout into every decision. A conversion starts on the falling CLK that samples the channel, through a flop that copies the tracking flop, so the select's later fall no longer takes time from the conversion.
+
+`flow/` runs the kit's stock ORFS flow on `tiadc_logic` with the slow and fast Liberty corners, a 5 % derate and CLK at 10 ns, with the comparator-ready loop as a 1.5 ns clock. The SDC gives the settling path its minimum delay at the fast corner, and the path from the falling CLK to the first CLKC rise a minimum of 0.3 ns there, so that the first decision comes after the switch has opened. `flow/delay_tables.py` then writes the co-simulation's delay tables from STA of the routed logic, and a `[[rebuilt]]` entry keeps the committed tables in `rtl/` equal to them.
+
 ## Device stress
 
 Every thin-oxide device of the sampler stays within 1.6 V on each terminal pair, with three recorded exceptions, all while a switch tracks a high input. The main switches' and the bottom-plate switches' (XMIN) gate to bulk reach about 2 V across an inverted channel, which shields the oxide. The cascodes' drain junction to bulk sees the same voltage reverse-biased. The cascodes and bottom-plate switches sat in isolated p-wells in an earlier schematic, but Magic's SG13G2 extraction has no isolated-well device, so they are on the substrate and their two pairs join the recorded exceptions. The `stress` bench derives the pairs from the netlist that it simulates and prints the exceptions apart.
@@ -104,12 +138,15 @@ The channels' extracted capacitances below come from `make symmetry`, which extr
 | CLK | in | 100 MHz clock; its falling edge samples |
 | RST_N | in | asynchronous reset, released on a falling CLK |
 | VREFP, VREFN | in | DAC reference, 1.0 V and 0 V |
+| OFFSET_A[4:0], OFFSET_B[4:0] | in | signed offset in LSB, subtracted from each channel's code, saturating at 0 and 255 |
+| TEST | in | high: raw codes of A on DOUT and of B on DOUT_B, untagged, at 50 MS/s each |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | DOUT[7:0] | out | codes of both channels, interleaved at 100 MS/s, on rising CLK |
+| DOUT_B[7:0] | out | TEST mode only: channel B's raw code; zero in normal mode |
 | DCH | out | channel of the code on DOUT (0 for A) |
 | DVALID | out | DOUT holds a converted code |
 
-A code leaves on the rising CLK 15 ns after its sampling edge. Code 128 is the middle of the range, and one LSB is 3.9 mV differential. Offset correction (OFFSET_A, OFFSET_B) and the TEST outputs are written in the logic but are not yet exercised by any bench.
+A code leaves on the rising CLK 15 ns after its sampling edge. Code 128 is the middle of the range, and one LSB is 3.9 mV differential at the nominal full scale. In TEST mode DOUT and DOUT_B update together on channel B's edge, so each A code is paired with the B sample taken 10 ns after it. `doc/datasheet.md` gives the characteristics over corners and mismatch.
 
 ## Running it
 
@@ -127,17 +164,19 @@ Run the tests and the whole sign-off, as CI does:
 make test
 ```
 
-`make` alone installs the pinned Python packages of `requirements.txt`, builds the co-simulation library of the logic into `build/cosim` and draws the sampler into `build/layout`. Every target that runs a bench depends on these, so `make adc-tt` works on a fresh machine. Other targets:
+`make` alone installs the pinned Python packages of `requirements.txt`, builds the co-simulation library of the logic into `build/cosim` and the real-number model into `build/model`, runs the logic through the kit's OpenROAD flow into `build/flow` (about 3 minutes, which also rewrites the co-simulation's delay tables there), and draws the sampler into `build/layout`. Every target that runs a bench depends on these, so `make adc-tt` works on a fresh machine. Other targets:
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws the sampler with Magic into `build/layout/sampler.gds` |
+| `make flow` | places and routes the logic and writes `build/flow/logic_delays_{slow,fast}.spice`, which must equal the committed tables in `rtl/` |
 | `make symmetry` | extracts the sampler with CLKS split at the driver and prints the channels' capacitances |
 | `make layout-plot` | redraws `doc/sampler_layout.png` (needs the klayout module, as in `$PYTHON_EXE`) |
 | `make crossings` | runs each block's benches at the crossings of `sweeps/corners.toml`, outside CI |
+| `make adc-tolerance` | runs the whole converter at tt at reltol=1e-4, for the agreement record below, outside CI |
 | `make comparator-sweep` | records the comparator's decision time against overdrive at slow_cold in `doc/comparator_overdrive.csv` |
 
-`make signoff` runs both configurations side by side, `signoff/sampler.toml` (kind analog, the drawn sampler with DRC, LVS and the sfdr row) and `signoff/tiadc.toml` (kind models, every other row), each to its own log, and fails at the end if either failed. CI runs `.ci/run`, which checks for the tools and calls `make all` and `make test`.
+`make signoff` runs both configurations side by side, `signoff/sampler.toml` (kind analog, the drawn sampler with DRC, LVS and the sfdr row) and `signoff/tiadc.toml` (kind models, every other row), each to its own log, and fails at the end if either failed. CI runs `.ci/run`, which checks for the tools and calls `make all` and `make test`. The datasheet's plots come from a finished sign-off run: `pip install -r requirements-doc.txt`, then `python3 doc/plots.py build/signoff/tiadc LABEL`.
 
 ## Layout of the project
 
@@ -145,13 +184,17 @@ make test
 |---|---|
 | `cells/` | hand-written SPICE of each block, and the top level `tiadc.spice` |
 | `layout/` | Magic Tcl of the sampler and its blocks, the symmetry extraction and the layout picture |
-| `rtl/` | SAR logic in SystemVerilog, its co-simulation wrapper and the slow and fast delay tables of its outputs |
+| `rtl/` | SAR logic in SystemVerilog, its co-simulation wrapper and the slow and fast delay tables of its outputs (generated by `flow/delay_tables.py`) |
+| `flow/` | the kit's OpenROAD flow on the logic: configuration, SDC, STA and power scripts, and the delay-table writer |
+| `model/` | the real-number model of the converter, its runner, and the block runs that give its parameters |
+| `tester/` | the production test procedure |
+| `tb/` | the logic's self-checking testbench and reset test (Icarus) |
 | `benches/` | ngspice decks and the Python that runs or reads them |
 | `measure/` | sine fit, spectrum and ramp skew, used by the benches |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
-| `sweeps/` | configurations of the crossings, for runs outside CI |
-| `tests/` | tests of the measurement code and the bench scripts, and the planted faults |
-| `doc/` | design review, failure log and recorded curves |
+| `sweeps/` | configurations of the crossings and of the tolerance record, for runs outside CI |
+| `tests/` | tests of the measurement code, the model, the tester and the bench scripts, and the planted faults |
+| `doc/` | datasheet, design review, failure log and recorded curves |
 
 ## CI time
 

@@ -65,3 +65,19 @@ Moving the bands left the N side's own-input band below the ends of the input tr
 ## Select edge slowed by the clock gate's wiring
 
 On the extracted sampler the select fell 2.37 ns after the CLK edge at slow_hot against 1.05 ns on the schematic, which took about 1.3 ns from every conversion and left 0.3 ns to the 15 ns deadline (conversion_time 14.70 ns). The divider sat at one end of the clock gate and its delay chain and select drivers at the other, so DCLK, DCLK_N and TOGGLE ran the whole Metal2 channel (24 to 29 fF each) behind weak drivers. Moving the wires alone gave 1.97 ns. The slave latch, delay chain and select drivers now sit together, and seven drivers were resized (the delay inverters from l=0.5u to l=0.13u, the others about twice as wide), which brings the select to 1.24 ns (PHI_A) and 1.33 ns (PHI_B) and conversion_time at slow_hot to 13.82 ns. The select still falls 0.35 ns after CLKS at ff, 1.32 V and -40 C on the extracted sampler. On the schematic, which has no wire loads in the clock gate, that margin is 0.194 ns, under the 0.2 ns of the plan, so a schematic-only run of the sampler at that crossing is not a guide.
+
+## Routed logic twice as slow as its hand-estimated delays
+
+The first pass of the logic through the kit's flow gave path delays about twice those of the hand-estimated slow table (CLKC rise 1253 ps against 621, CLKC fall 669 against 276, DAC bit rise 924 against 535), and setup slack of -0.87 ns at the slow Liberty corner. With the routed table the whole converter at slow_hot cut every conversion (68 cut, 32 dB). Synthesis had put an OR, an inverter, a NAND4 and a NOR2 between the comparator outputs and CLKC, and the repair step buffered the ready net, which clocked the pointer and fed the delay line, so every decision paid for that net's whole fanout. The loop's few gates are now the kit's cells placed by hand under `ifdef SYNTHESIS` and kept by the flow (a NOR3 for CLKC, a NAND2 hold, the delay line fed by its own NOR2, the pointer clocked by its own OR2), the pointer is a one-hot token with no decode in front of the DAC-bit flops, and the offset correction is computed for both values of the last bit, which then selects through a mux in front of the DOUT flops. CLKC falls 180 ps after a decision at the slow corner, and a DAC bit rises after 525 ps. CLKC's rise stays near 0.95 ns, because the settling delay must still give the DAC its window at the fast corner, where the kit's cells are 2.2 to 2.6 times faster.
+
+## Conversion past its deadline at slow_hot with the routed loop
+
+With the rebuilt loop the eighth decision at slow_hot came 15.63 ns after the sampling edge (to DONE), against the 15 ns after which the channel tracks again. The conversion started when the select fell, which the clock gate makes 1.24 to 1.33 ns after the falling CLK at slow_hot. The clear now ends on the falling CLK itself: a flop copies the tracking flop on the falling CLK, so the clear still comes from flops only and STA times it as a path, and the select no longer enters it. A minimum delay of 0.3 ns from the falling CLK to CLKC's rise at the fast corner keeps the first decision after the switch has opened (0.145 ns after the edge at fast_hot), and comes out at 0.51 ns routed. The co-simulation first applied CLKC's settling rise to the first decision as well, which was 0.30 ns short of the routed start path at the slow corner, so the delay tables now carry a start path that delays the falling CLK into the logic by the difference. The figures after the fix are in the README.
+
+## ORFS failed under a parallel make
+
+CI calls `make -j 4 all`, and the flow's make inherited the job server and stopped with no rule for `2_1_floorplan.sdc`. The flow's own rules are not safe in parallel, so `flow/Makefile` runs it with one job.
+
+## DAC share of the top plate under one half
+
+The model's block runs read the DAC's bit weights on the extracted sampler, and at tt the seven bits add up to 0.478 V where 0.496 V was meant (the MSB 241 mV against 250 mV). The attenuation capacitor was sized against the schematic's estimated loads, and the extracted switch with its wiring and the comparator's input add more capacitance to each top plate than those estimates did, so the DAC holds about 0.48 of the top plate rather than 0.5. The converter's full scale is therefore about 0.98 V differential, and a -0.5 dBFS tone of 1.0 V full scale comes within 3.8 LSB of the ends of the code range rather than 7. The comparator's offset of 2.1 LSB at 3 sigma still fits, and the model bench's tester corrects it. No fix yet: trimming the attenuation capacitor to the extracted load would bring full scale back to 1.0 V, and would need every row rerun.
