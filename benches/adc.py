@@ -18,6 +18,7 @@ import numpy as np
 
 from measure.sinefit import fit_sine
 from model.parameters import parameter_set
+from model.parameters import spiceinit as block_spiceinit
 from model.run import run_model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,11 +156,7 @@ def deck(vdd, vrefp, vrefn, timing, logic="slow", tight=False):
 
 
 def spiceinit():
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {models / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    return "\n".join(lines) + "\n"
+    return block_spiceinit() + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
 
 
 def level(value, vdd, what):

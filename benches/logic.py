@@ -38,7 +38,7 @@ def summary(text, names):
 def run_bench(name, workdir):
     image = workdir / f"{name}.vvp"
     compile_log = workdir / f"{name}.compile.log"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", name, "-o", str(image),
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "model"), "-s", name, "-o", str(image),
                *map(str, SOURCES), str(ROOT / "tb" / f"{name}.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     compile_log.write_text(result.stdout + result.stderr)

@@ -32,7 +32,7 @@ $(RESULTS)/6_final.odb: $(SOURCES)
 	$(ORFS) finish > $(BUILD)/orfs.log 2>&1 || { tail -40 $(BUILD)/orfs.log; echo "the ORFS flow failed, see $(BUILD)/orfs.log"; exit 1; }
 	@test -f $@ || { echo "the ORFS flow wrote no $@"; exit 1; }
 
-$(TABLES) &: $(RESULTS)/6_final.odb $(FLOW_DIR)/sta.tcl $(FLOW_DIR)/timing.py $(FLOW_DIR)/delay_tables.py
+$(TABLES) &: $(RESULTS)/6_final.odb $(FLOW_DIR)/load.tcl $(FLOW_DIR)/sta.tcl $(FLOW_DIR)/timing.py $(FLOW_DIR)/delay_tables.py
 	cd $(ROOT) && $(PYTHON) -m flow.delay_tables --out $(BUILD)
 
 clean:

@@ -1,17 +1,6 @@
 # Logic power of the routed logic at the typical corner, for benches/flow.py
 
-foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SPEF FLOW_SDC} {
-  if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-    puts stderr "power.tcl: $name is not set or not readable"
-    exit 1
-  }
-}
-
-read_liberty $::env(FLOW_LIBERTY)
-read_db $::env(FLOW_ODB)
-set ::clock_tree_built 1
-read_sdc $::env(FLOW_SDC)
-read_spef $::env(FLOW_SPEF)
+source [file join [file dirname [info script]] load.tcl]
 
 # Each channel decides eight times in its 20 ns cycle, and either comparator
 # output rises on about half of the decisions, so each is a 5 ns clock on

@@ -1,18 +1,7 @@
 # Timing of the routed logic at one Liberty corner, for benches/flow.py and
 # flow/delay_tables.py. Every figure goes out as a line of its own.
 
-foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SPEF FLOW_SDC} {
-  if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-    puts stderr "sta.tcl: $name is not set or not readable"
-    exit 1
-  }
-}
-
-read_liberty $::env(FLOW_LIBERTY)
-read_db $::env(FLOW_ODB)
-set ::clock_tree_built 1
-read_sdc $::env(FLOW_SDC)
-read_spef $::env(FLOW_SPEF)
+source [file join [file dirname [info script]] load.tcl]
 
 # Slack with the SDC's derates
 puts "setup_slack [sta::format_time [sta::worst_slack_cmd max] 4]"

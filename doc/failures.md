@@ -72,7 +72,11 @@ The first pass of the logic through the kit's flow gave path delays about twice 
 
 ## Conversion past its deadline at slow_hot with the routed loop
 
-With the rebuilt loop the eighth decision at slow_hot came 15.63 ns after the sampling edge (to DONE), against the 15 ns after which the channel tracks again. The conversion started when the select fell, which the clock gate makes 1.24 to 1.33 ns after the falling CLK at slow_hot. The clear now ends on the falling CLK itself: a flop copies the tracking flop on the falling CLK, so the clear still comes from flops only and STA times it as a path, and the select no longer enters it. A minimum delay of 0.3 ns from the falling CLK to CLKC's rise at the fast corner keeps the first decision after the switch has opened (0.145 ns after the edge at fast_hot), and comes out at 0.51 ns routed. The co-simulation first applied CLKC's settling rise to the first decision as well, which was 0.30 ns short of the routed start path at the slow corner, so the delay tables now carry a start path that delays the falling CLK into the logic by the difference. The figures after the fix are in the README.
+With the rebuilt loop the eighth decision at slow_hot came 15.63 ns after the sampling edge (to DONE), against the 15 ns after which the channel tracks again. The conversion started when the select fell, which the clock gate makes 1.24 to 1.33 ns after the falling CLK at slow_hot. The clear now ends on the falling CLK itself: a flop copies the tracking flop on the falling CLK, so the clear still comes from flops only and STA times it as a path, and the select no longer enters it. A minimum delay of 0.3 ns from the falling CLK to CLKC's rise at the fast corner keeps the first decision after the switch has opened (0.145 ns after the edge at fast_hot), and comes out at 0.51 ns routed. The co-simulation first applied CLKC's settling rise to the first decision as well, which was 0.30 ns short of the routed start path at the slow corner, so the delay tables now carry a start delay that holds back the falling CLK into the logic by the difference. The figures after the fix are in the README.
+
+## Spurious CLK edges from a delay element in front of d_cosim
+
+The start delay was first an XSPICE d_buffer between CLK's input bridge and the co-simulated logic. In the CI run at slow_cold, channel A's conversion of the sample at 199 ns did not start until the next falling edge, and the code read out for channel B's sample at 189 ns was tagged as channel A's, which no path of the RTL can produce, and 9 conversions were cut. The same deck with the start delay in CLK's own adc_bridge, and the same deck without it, gave no cut conversion and every code under the right channel (eighth decision at 14.70 and 14.34 ns). The cause inside the simulator was not found. The delay now sits in the bridge (`start_bridge` in the delay tables).
 
 ## ORFS failed under a parallel make
 
