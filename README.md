@@ -25,47 +25,67 @@ The sampler (`clkgate` and both `bsw`) is drawn as one layout in Magic Tcl and s
 
 ## Results
 
-The sampler (clock gate and both switch pairs) is drawn and every bench that holds it simulates its extracted netlist. The DAC and the comparator are still schematics with estimated wire loads, and the model does not exist yet. Each figure names the `signoff` bench that made it and comes from the CI run described under CI time. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The sampler (clock gate and both switch pairs) is drawn and every bench that holds it simulates its extracted netlist. The DAC and the comparator are schematics with estimated wire loads. Each figure below names the `signoff` bench that made it, says whether it comes from transistors (extracted sampler with schematic DAC and comparator), from the model or from the routed logic, and comes from the CI run described under CI time. The one own row that is still missed, conversion_time at slow_hot, is listed in `signoff/pending`, which CI prints. `doc/datasheet.md` gives the least, typical and greatest figure of each row.
 
-| Row | Limit | Figure | Corners | Run |
+| Row | Limit | Figure | Corners | Run, view |
 |---|---|---|---|---|
-| function_tt, SINAD of the whole circuit | at least 44 dB | 48.9 dB | tt | `adc` |
-| function, SINAD of the whole circuit | at least 44 dB | 47.5 dB worst (slow_hot), 47.6 dB at slow_cold, 49.0 dB at fast_hot | all four | `adc` |
-| analog_power | at most 1300 uW | 347 uW (276 uW at slow_cold, 425 uW at fast_hot) | tt | `adc` |
-| cut_conversions (own) | 0 | 0 at every corner | all four | `adc` |
-| conversion_time, sampling edge to DONE (own) | at most 15 ns | 13.8 ns worst (slow_hot), 10.6 ns at fast_hot | all four | `adc` |
-| fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 49.7 dB, 0 | fast_hot | `adc_fast` |
-| skew, mean magnitude plus 3 sigma | at most 3 ps | 2.53 ps worst (slow_hot) | all four, 20 samples | `skew` |
-| skew_nominal (own) | at most 3 ps | 0.03 ps | tt | `skew` |
-| sfdr, sampled value at 49 MHz full scale, both channels | at least 54 dBc | 71.5 dBc worst (slow_cold), up to 79.6 dBc | all four | `sfdr` (sampler configuration) |
-| comparator_delay, 1 mV overdrive | at most 1.2 ns | 0.76 ns at 0.557 V common mode | slow_cold | `comparator` |
-| comparator_offset, mean and 3 sigma (own) | within 6 LSB | 2.13 LSB worst (tt) | tt, slow_cold, 20 samples | `comparator_offset` |
-| device_stress, largest pair but the exceptions (own) | at most 1.6 V | 1.51 V worst (fast_hot) | all four | `stress` |
-| startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup` |
-| model_agreement, sndr, tester_skew, logic and flow rows | | not built yet | | see `signoff/pending` |
+| function_tt, SINAD of the whole circuit | at least 44 dB | 49.0 dB | tt | `adc`, transistors |
+| function, SINAD of the whole circuit | at least 44 dB | 47.5 dB worst (slow_cold), 48.0 dB at slow_hot, 49.0 dB at fast_hot | all four | `adc`, transistors |
+| model_agreement, codes against the noiseless model | at most 1 LSB | 1 LSB at every corner | all four | `adc`, transistors and model |
+| sndr, after offset correction, mean less 3 sigma | at least 44 dB | 45.8 dB worst (fast_hot), 46.3 dB at the other corners | all four, 20 samples | `model`, model |
+| tester_skew, error over max(10 %, 0.3 ps) | at most 1 | 0.56 (0.17 ps off at 2 ps injected) | tt | `tester`, model |
+| skew, mean magnitude plus 3 sigma | at most 3 ps | 2.53 ps worst (slow_hot) | all four, 20 samples | `skew`, transistors |
+| sfdr, sampled value at 49 MHz full scale, both channels | at least 54 dBc | 71.5 dBc worst (slow_cold), up to 79.6 dBc | all four | `sfdr` (sampler configuration), transistors |
+| comparator_delay, 1 mV overdrive | at most 1.2 ns | 0.76 ns at 0.557 V common mode | slow_cold | `comparator`, schematic |
+| analog_power | at most 1300 uW | 348 uW (284 uW at slow_cold, 427 uW at fast_hot) | tt | `adc`, transistors |
+| startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup`, transistors |
+| logic_bench, failed checks | 0 | 0 of 1102 codes, 30 cut codes and 100 TEST pairs | | `logic`, model and RTL |
+| logic_reset, unknown outputs after reset | 0 | 0 | | `logic`, RTL in Icarus |
+| flow_setup, flow_hold, worst slack at the slow and fast Liberty corners | at least 0 ns | +0.172 ns setup (slow), +0.028 ns hold (fast) | | `flow`, routed logic |
+| flow_violations | 0 | 0 | | `flow`, routed logic |
+| logic_power (stretch) | reported | 1396 uW, an upper bound (below) | | `flow`, routed logic |
+| agreement_125 (stretch) | at most 1 LSB | 2 LSB (missed): at 125 MS/s every conversion is cut | tt | `adc125`, transistors and model |
+| cut_conversions (own) | 0 | 0 at every corner | all four | `adc`, transistors |
+| conversion_time, sampling edge to DONE (own) | at most 15 ns | 15.04 ns at slow_hot (missed, pending), 14.70 ns at slow_cold, 13.14 ns at tt | all four | `adc`, transistors |
+| fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 49.8 dB, 0 (eighth decision 6.4 ns after the edge, max_error_lsb 1) | fast_hot | `adc_fast`, transistors |
+| fast_settling_margin, DAC window at the fast corner (own) | at least 0 ns | +0.052 ns | | `flow`, routed logic |
+| dac_weights, bit weight error (own) | at most 0.5 LSB | 0.08 LSB | tt | `model`, block runs |
+| skew_nominal (own) | at most 3 ps | 0.03 ps | tt | `skew`, transistors |
+| comparator_offset, mean and 3 sigma (own) | within 6 LSB | 2.13 LSB worst (tt) | tt, slow_cold, 20 samples | `comparator_offset`, schematic |
+| device_stress, largest pair but the exceptions (own) | at most 1.6 V | 1.51 V worst (fast_hot) | all four | `stress`, transistors |
 
-The sampler's configuration passes DRC with no error and LVS with 236 devices and 12 ports matched, and gives 840 fF of wiring capacitance. Both planted faults are caught: a shield drawn over one channel's OFF bus only (`tests/faults/off_shield_side.patch`) moves skew_nominal to 5.4 ps, and a comparator tail switch typed 0.8 um wide (`tests/faults/comparator_tail_width.patch`) fails comparator_delay at slow_cold with 1.35 ns.
+The sampler's configuration passes DRC with no error and LVS with 236 devices and 12 ports matched. All four planted faults are caught, each by one run: a shield drawn over one channel's OFF bus only (`tests/faults/off_shield_side.patch`) moves skew_nominal, a comparator tail switch typed 0.8 um wide (`tests/faults/comparator_tail_width.patch`) fails comparator_delay at slow_cold, bit 2 of the DAC typed as two units (`tests/faults/cdac_bit2_units.patch`) fails the model's dac_weights row at tt, and the offset added instead of subtracted in the logic (`tests/faults/logic_offset_sign.patch`) fails the logic bench.
 
-The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. Rows marked "own" are the project's own, beside the specification's. The crossings of the specification's ranges that these corners leave out were run once outside CI, and `doc/crossings.md` gives each figure.
+The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. Rows marked "own" are the project's own, beside the specification's. The crossings of the specification's ranges that these corners leave out were run once outside CI on an earlier logic, and `doc/crossings.md` gives each figure.
 
-The sfdr bench runs at reltol=1e-3, where the simulator's own spurs sit near 78 dBc, 24 dB under the limit, so its figures mostly measure the simulation. Runs of the same bench at tighter tolerance on the extracted sampler (`signoff sim` with the deck's tolerance changed, outside CI) give the circuit's own figure:
+The whole-circuit run reads 64 codes at 100 MS/s (32 a channel) of a 48.44 MHz tone at -0.5 dBFS, coherent in the record, and fits a four-parameter sine to the interleaved codes on their sampling instants. The same bench then takes a parameter set from its own block runs and runs the noiseless model on the same input and clock, and prints the largest difference of any code. At every corner 22 to 33 of the 64 codes differ by one LSB and none by more. Fitted to a sine, the model's amplitude is 0.35 to 0.55 % below the transistors' and its sampling instant 2.5 to 12 ps off theirs (the most at slow_hot), which together stay under one LSB at the tone's peaks, so the margin to this row is thin.
+
+The agreement figure was recorded once outside CI at both tolerances, on an earlier commit (8be1d54) whose logic still started a conversion on the select's fall (`make adc-tolerance` against the adc bench at tt). At reltol=1e-4 with XSPICE's own truncation tolerance, 7 of the 64 transistor codes changed by one LSB against reltol=1e-3, SINAD went from 49.2 to 50.0 dB, and max_error_lsb stayed at 1, with the model's codes unchanged.
+
+The conversion's time is the tightest figure. Each decision at slow_hot costs about 1.4 ns beside the comparator's own decision, most of it the settling delay, which the DAC's window at the fast corner sets. The eighth decision at slow_hot comes about 14.3 ns after the sampling edge and DONE 0.74 ns later, just past the row's 15 ns. No conversion is cut at any corner on transistors, but the model, whose comparator timing comes from the block runs, cuts 6 to 34 of 8192 conversions at the slow corners. `doc/failures.md` records the three attempts on this row.
+
+The logic power is an upper bound from OpenSTA's `report_power` at the typical Liberty corner, with each comparator output taken as a 5 ns clock (eight decisions a channel in 20 ns, half on each side) and every data net switching 0.2 times a period. It has not been checked against a simulation's activity.
+
+The sfdr bench runs at reltol=1e-3, where the simulator's own spurs sit near 78 dBc, 24 dB under the limit, so its figures mostly measure the simulation. Runs of the same bench at tighter tolerance on the extracted sampler (outside CI) give the circuit's own figure:
 
 | Tolerance | tt, A / B | slow_cold, A / B |
 |---|---|---|
 | reltol=1e-4 | 97.6 / 96.5 dBc | 86.6 / 86.8 dBc |
 | reltol=1e-5 | 102.9 / 103.6 dBc | 87.8 / 88.8 dBc |
 
-These four runs used the sampler as drawn before the clock gate's select drivers were moved (the clock gate does not act on a held sample), and took 16 to 18 CPU minutes each at 1e-4 and 33 to 35 at 1e-5. The slow_cold figure changes little from 1e-4 to 1e-5, so near 87 dBc it is the circuit's own.
+These four runs used the sampler as drawn before the clock gate's select drivers were moved (the clock gate does not act on a held sample), and took 16 to 18 CPU minutes each at 1e-4 and 33 to 35 at 1e-5.
 
-The whole-circuit run reads 64 codes at 100 MS/s (32 a channel) of a 48.44 MHz tone at -0.5 dBFS, coherent in the record, and fits a four-parameter sine to the interleaved codes on their sampling instants. The plots below come from its tt run on the extracted sampler.
+![Transistor codes of the tt run against the noiseless model, and their difference](doc/adc_model_codes.png)
 
-![Codes of the tt run against the fitted sine, and their error](doc/adc_codes.png)
+![Codes of the tt run against their fitted sine, and their error](doc/adc_codes.png)
 
-![Spectrum of the interleaved codes](doc/adc_spectrum.png)
+![Spectrum of the model with 4096 samples a channel at tt](doc/model_spectrum.png)
+
+![Skew of each mismatch sample at each corner](doc/skew_mismatch.png)
 
 ![Comparator decision time against overdrive at slow_cold](doc/comparator_overdrive.png)
 
-The plots are made by `doc/plots.py` from an adc run folder and `doc/comparator_overdrive.csv`.
+The plots are made by `doc/plots.py` from the CI run's folders and `doc/comparator_overdrive.csv`.
 
 ## The model and its parameters
 
@@ -198,19 +218,22 @@ make test
 
 ## CI time
 
-The last CI run on a clean clone took 52 minutes of wall time on 8 cores, with both configurations side by side (`signoff/tiadc.toml` on 6 cores, `signoff/sampler.toml` on 2) and, in that run only, the crossings of `make crossings` running beside them at low priority. The minutes of each bench below are the summed wall time of its runs, one ngspice thread each, taken from the run folders' file times, so they overstate the CPU time where the cores were shared.
+The last CI run on a clean clone (commit 0bcf854) took 45 minutes of wall time on 8 cores: about 4 minutes to build (`make -j 4 all`, most of it the logic's flow), then both configurations side by side (`signoff/tiadc.toml` on 7 cores, `signoff/sampler.toml` on 2). The minutes of each bench below are the summed wall time of its runs, one ngspice thread each, taken from the run folders' file times, so they overstate the CPU time where the cores were shared.
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| adc | 4 corners | 99 | 26 (tt) |
-| adc_fast | fast_hot | 19 | 19 |
-| skew | 20 samples at 4 corners and 1 nominal | 68 | 1.2 |
-| sfdr (sampler configuration) | 4 corners | 43 | 11.5 |
-| startup | 4 corners | 13 | 3.3 |
-| stress | 4 corners | 12 | 3.2 |
-| comparator_offset | 20 samples at 2 corners and nominal | 4.4 | 0.1 |
-| comparator | slow_cold | under 1 | under 1 |
+| model (a parameter set and three model runs each) | 20 samples at 4 corners and 1 nominal | 108 | 1.8 |
+| adc (with its parameter set and the model) | 4 corners | 50 | 13.8 (slow_cold) |
+| skew | 20 samples at 4 corners and 1 nominal | 26 | 0.5 |
+| sfdr (sampler configuration) | 4 corners | 19 | 4.8 |
+| adc_fast | fast_hot | 12 | 12 |
+| adc125 | tt | 11 | 11 |
+| startup | 4 corners | 7 | 1.9 |
+| stress | 4 corners | 7 | 1.8 |
+| comparator_offset | 20 samples at 2 corners and nominal | 2.7 | 0.1 |
+| tester (a parameter set and 12 model runs of 16384 pairs) | tt | 1.6 | 1.6 |
+| comparator, logic, flow | one each | under 1 each | |
 | DRC, LVS and extraction of the sampler | once | under 1 | |
-| faults (layout and comparator) | 1 run each | under 1 | |
+| faults (layout, comparator, DAC, logic) | 1 run each | 1.7 | |
 
-Without the crossings beside it, a slow-corner adc run on the extracted sampler takes about 15 CPU minutes alone, and the critical path of CI is one adc run followed by adc_fast. The adc bench runs at reltol=1e-3 with XSPICE's truncation tolerance back at the analog default of 7. One tt run at reltol=1e-4 with the tolerance of 1 that XSPICE sets by itself took about four times as long on the schematic, gave 49.9 dB instead of 49.3 dB, and differed in 3 of the 64 codes, each by 1 LSB. That is small for the SINAD rows but not for the model's 1 LSB agreement bound, which will need the tighter setting or a margin.
+A parameter set of the model takes 69 CPU seconds alone at slow_cold and 83 at tt (97 to 100 with two side by side), so the model bench's 81 sets are the largest item. signoff starts the benches of the specification's rows first, so adc_fast and adc125, whose rows come last, run at the end, and the critical path is the model and skew samples followed by one of those two runs. The adc bench runs at reltol=1e-3 with XSPICE's truncation tolerance back at the analog default of 7; the tolerance record under Results shows what that costs the agreement figure.

@@ -6,7 +6,7 @@ Each channel tracks for one 5 ns high phase and converts in the 15 ns that follo
 
 ## Operation
 
-On every rising CLK the channel whose select is high starts tracking, and the code it converted since its previous sampling edge leaves on DOUT, offset corrected, with DCH naming the channel. A code therefore leaves on the rising CLK 15 ns after its sampling edge. Code 128 is the middle of the range and one LSB is 3.906 mV differential at the DAC's nominal share of the top plate.
+A channel's conversion starts on the falling CLK that samples it and must end before its next tracking phase, 15 ns later. On every rising CLK the channel whose select is high starts tracking, and the code it converted since its previous sampling edge leaves on DOUT, offset corrected, with DCH naming the channel. A code therefore leaves on the rising CLK 15 ns after its sampling edge. Code 128 is the middle of the range. The DAC was sized for 1.0 V full scale (3.906 mV an LSB), but it holds about 0.48 of the top plate once the extracted switch loads it, so the full scale is 0.97 to 0.99 V over the corners.
 
 While RST_N is low, CLKS is held low and the selects are held with PHI_A low. RST_N is released on a falling CLK. A channel converts only once it has tracked since reset, so the first codes after reset are zero with DVALID low.
 
@@ -30,16 +30,68 @@ With TEST high, DOUT carries channel A's raw code and DOUT_B channel B's, both u
 
 ## Characteristics
 
-RESULTS_TABLE
+Figures are the least, the typical (tt, no mismatch) and the greatest over the four corners (tt at 1.2 V and 27 C; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and 85 C) and, where a row has samples, over 20 mismatch samples a corner. Every figure comes from the CI run of the last landing, whose bench and view the last column names. "Transistors" means the extracted sampler with the DAC and comparator as schematics with estimated wire loads.
+
+| Parameter | Least | Typical | Greatest | Unit | Run, view |
+|---|---|---|---|---|---|
+| Resolution | | 8 | | bits | |
+| Conversion rate | | 100 | | MS/s | |
+| Full scale, differential peak-to-peak | 0.970 (fast_hot) | 0.977 | 0.986 (slow_cold) | V | `adc`, transistors (from the fitted amplitude) |
+| SINAD at 48.4 MHz, -0.5 dBFS, before offset correction | 47.5 (slow_cold) | 49.0 | 49.0 (fast_hot) | dB | `adc`, transistors, 64 codes |
+| SNDR at 49 MHz, -0.5 dBFS, after offset correction | 46.9 (a sample) | 48.8 | 49.2 (a sample) | dB | `model`, model, 4096 samples a channel |
+| SNDR, mean less 3 sigma over mismatch | 45.8 (fast_hot) | 46.3 | 46.3 | dB | `model`, model |
+| Codes against the noiseless model | | 1 | 1 | LSB | `adc`, transistors and model |
+| Interchannel skew over mismatch | -1.92 (slow_hot) | -0.03 | 1.35 (slow_hot) | ps | `skew`, transistors |
+| Interchannel skew, mean magnitude plus 3 sigma | 1.28 (fast_hot) | 1.68 | 2.53 (slow_hot) | ps | `skew`, transistors |
+| Sampled-value SFDR at 49 MHz, full scale, worse channel | 71.5 (slow_cold) | 76.6 | 76.9 (fast_hot) | dBc | `sfdr`, transistors, at reltol=1e-3 |
+| Comparator decision at 1 mV overdrive | | | 0.76 (slow_cold) | ns | `comparator`, schematic |
+| Comparator offset over mismatch | -1.53 | 0.01 | 0.94 | LSB | `comparator_offset`, schematic |
+| Comparator offset, mean magnitude plus 3 sigma | | 2.13 | 2.13 (tt) | LSB | `comparator_offset`, schematic |
+| Sampling edge to DONE after the eighth decision | 12.4 (fast_hot) | 13.1 | 15.0 (slow_hot) | ns | `adc`, transistors |
+| Cut conversions in 64 | 0 | 0 | 0 | | `adc`, transistors |
+| Analog power | 284 (slow_cold) | 348 | 427 (fast_hot) | uW | `adc`, transistors |
+| Logic power, an upper bound | | 1396 | | uW | `flow`, routed logic, typical Liberty |
+| Start-up after the supply settles | 2.5 | 2.5 | 2.5 | cycles | `startup`, transistors |
+| Largest device voltage but the recorded exceptions | 1.40 (slow_hot) | 1.43 | 1.51 (fast_hot) | V | `stress`, transistors |
+| Tester skew error over max(10 %, 0.3 ps) | | 0.56 | 0.56 | | `tester`, model, 2 to 20 ps injected |
+| Logic setup slack, slow and fast Liberty with 5 % derate | 0.172 (slow) | | 0.397 (fast) | ns | `flow`, routed logic |
+| Logic hold slack, slow and fast Liberty with 5 % derate | 0.028 (fast) | | 0.177 (slow) | ns | `flow`, routed logic |
+| DAC settling margin at the fast corner | | 0.052 | | ns | `flow`, routed logic |
+| DAC bit weight error | | 0.08 | | LSB | `model`, block runs |
+
+The SNDR's typical figure is the tt run without mismatch, and the sample figures include each draw's offsets as corrected by the tester procedure. The model's comparator noise and kT/C are estimates from `.noise`, because ngspice's devices are silent in transient. The sfdr figures are limited by the simulator's own spurs at reltol=1e-3; at reltol=1e-4 the same bench gives 97.6 dBc at tt and 86.6 dBc at slow_cold (outside CI, README).
 
 ## Curves
 
-PLOTS
+![Spectrum of the model with 4096 samples a channel at tt](model_spectrum.png)
+
+![Skew of each mismatch sample at each corner, extracted sampler](skew_mismatch.png)
+
+![Comparator decision time against overdrive at slow_cold, schematic](comparator_overdrive.png)
+
+![Transistor codes of the tt run against the noiseless model](adc_model_codes.png)
+
+![The drawn sampler: channel A's switch pair on the left, the clock gate in the middle, channel B on the right](sampler_layout.png)
+
+`doc/plots.py` makes the first four from the CI run's folders, and `make layout-plot` the layout.
 
 ## Device stress
 
-STRESS
+Every thin-oxide device of the sampler stays within 1.6 V on each terminal pair on a full-scale 49 MHz input (largest pair 1.40 to 1.51 V over the four corners, `stress` bench on the extracted sampler), with three recorded exceptions, all while a switch tracks a high input:
+
+| Exception | Least | Greatest | Why it is accepted |
+|---|---|---|---|
+| main switches' gate to bulk | 1.79 V | 1.96 V (fast_hot) | the inverted channel shields the oxide |
+| bottom-plate switches' gate to bulk | 1.79 V | 1.96 V (fast_hot) | the inverted channel shields the oxide |
+| cascodes' drain junction to bulk | 1.79 V | 1.96 V (fast_hot) | a reverse-biased junction, not an oxide |
+
+At the crossing of slow transistors with the highest supply and -40 C (run once outside CI) the largest pair is 1.54 V and the exceptions reach 2.01 V.
 
 ## Unmet rows
 
-UNMET
+| Row | Limit | Figure | Why |
+|---|---|---|---|
+| conversion_time (the project's own), at slow_hot | at most 15 ns | 15.04 ns | the settling delay that the fast corner needs costs too much at the slow corner; three attempts in the failure log, listed in `signoff/pending` |
+| agreement_125 (stretch), at tt | at most 1 LSB | 2 LSB | at 125 MS/s every conversion is cut by the channel's next tracking phase (SINAD 42.2 dB) |
+
+Logic power is reported, not judged, and its figure is an upper bound from assumed activity.

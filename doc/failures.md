@@ -85,3 +85,15 @@ CI calls `make -j 4 all`, and the flow's make inherited the job server and stopp
 ## DAC share of the top plate under one half
 
 The model's block runs read the DAC's bit weights on the extracted sampler, and at tt the seven bits add up to 0.478 V where 0.496 V was meant (the MSB 241 mV against 250 mV). The attenuation capacitor was sized against the schematic's estimated loads, and the extracted switch with its wiring and the comparator's input add more capacitance to each top plate than those estimates did, so the DAC holds about 0.48 of the top plate rather than 0.5. The converter's full scale is therefore about 0.98 V differential, and a -0.5 dBFS tone of 1.0 V full scale comes within 3.8 LSB of the ends of the code range rather than 7. The comparator's offset of 2.1 LSB at 3 sigma still fits, and the model bench's tester corrects it. No fix yet: trimming the attenuation capacitor to the extracted load would bring full scale back to 1.0 V, and would need every row rerun.
+
+## Conversion time at slow_hot still at its deadline
+
+The project's own row holds the time from a sampling edge to DONE after the eighth decision under 15 ns, where the channel tracks again and its code is read. With the routed logic it is missed at slow_hot, and three attempts are recorded here:
+
+| Attempt | Change | conversion_time at slow_hot |
+|---|---|---|
+| 1 | the logic as synthesised and routed by the stock flow | every conversion cut (68 in the run), SINAD 32 dB |
+| 2 | loop gates placed by hand, one-hot pointer, last bit selecting the corrected code | 15.63 ns, no cut conversion |
+| 3 | conversion started on the sampling edge, with the start path's routed delay in the co-simulation | 15.04 ns, no cut conversion, SINAD 48.0 dB |
+
+Each decision at slow_hot costs about 1.4 ns of logic and comparator reset beside the comparator's own decision, and 1 ns of that is CLKC's rise through the settling delay. The settling delay is set by the fast corner, where the DAC needs 0.23 ns after its bit rises, and the kit's delay cells are 2.2 to 2.6 times slower at the slow Liberty corner than at the fast one, while the DAC settles only 1.7 times slower. Closing the row needs about 0.5 ns a conversion. The next steps in order of expected gain are a settling delay timed from the DAC bit's own edge rather than from the comparator's reset, faster DAC-bit flops with one delay stage, and a faster DAC at the fast corner; a trial of twice the DAC drivers settled more slowly behind the larger pre-drivers (0.29 ns against 0.26 ns at fast_hot, scratch deck), so that path needs the pre-drivers resized too. The row stays in `signoff/pending` with its best figure.
