@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. A second reading of the plan and the specification later added three cases (S1 to S3). Nothing was simulated in either reading. The table keeps every finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where that run does not exist yet, the table says so, and the item stands in ``signoff/pending``.
+The plan of the converter was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. A second reading of the plan and the specification later added three cases (S1 to S3). Nothing was simulated in either reading. Cases T1 to T5, E1 to E3, L1 and L2 were met later, in pricing the CI runs, in the extracted sampler and in the routed logic, and are kept the same way. The table keeps every finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where that run does not exist yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The circuit fault that must move a model figure reruns the 20-sample sndr row at four corners.
      - moderate
      - Each fault is priced by the runs of its row. The layout fault is aimed at nominal skew at tt and the comparator fault at comparator_delay at slow_cold, one run each.
-     - ``off_shield_side`` and ``comparator_tail_width`` faults. The model's and the logic's faults are pending. The README's CI section records each bench's CPU minutes.
+     - ``off_shield_side`` and ``comparator_tail_width`` faults, ``cdac_bit2_units`` aimed at the model bench's ``dac_weights`` row at tt (one run) and ``logic_offset_sign`` at the logic bench. The README's CI section records each bench's minutes.
    * - S1
      - At fast_hot the logic may give the DAC about 0.1 ns to settle, and no run compares the fast logic's delay with the DAC's settling or the comparator's reset.
      - serious
