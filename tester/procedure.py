@@ -1,10 +1,4 @@
-"""Offset, gain and timing skew of both channels from their TEST-mode codes.
-
-In TEST mode the converter puts out channel A's and channel B's raw codes as pairs, B sampled
-one aggregate period after A. We fit a four-parameter sine to each channel on its own sample
-grid, then refit both channels at one common frequency, so that the phase difference, and
-with it the skew, is not spoiled by two independently wandering frequency estimates.
-"""
+"""Offset, gain and timing skew of both channels from their TEST-mode codes."""
 
 from dataclasses import dataclass
 
@@ -108,7 +102,9 @@ def offset_codes(offset_a_lsb, offset_b_lsb):
 def measure(code_a, code_b, frequency_hz, channel_rate_hz=50e6):
     """Tester report from TEST-mode pairs: code_a[k] sampled at k/channel_rate, code_b[k] half a channel period later.
 
-    frequency_hz is the generator's frequency, which may lie above the channel rate's Nyquist
+    We fit each channel alone and then refit both at one common frequency, so that two
+    independently wandering frequency estimates do not spoil the phase difference, and with
+    it the skew. frequency_hz is the generator's frequency, which may lie above the channel rate's Nyquist
     frequency, so each channel alone sees an alias. The fit works on the true instants and
     therefore returns the input's own phase.
     """
