@@ -75,6 +75,7 @@ def deck(vdd, vrefp, vrefn, timing, logic="slow", tight=False):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells' / 'tiadc.spice'}",
         f".include {ROOT / 'rtl' / 'tiadc_cosim.spice'}",
+        f".include {ROOT / 'cells' / 'logic_loads.spice'}",
         f".include {ROOT / 'rtl' / f'logic_delays_{logic}.spice'}",
         "",
         "* Supply and references, each reference through 10 ohm",

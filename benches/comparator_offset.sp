@@ -37,11 +37,9 @@ XMDN clkc clkin vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4
 
 XDUT inp inn clkc outp outn vddc vss comparator
 
-* Output loads: a logic input and the bridge's wire each
-XCLP outp vss cparasitic c=2.5f
-XCLN outn vss cparasitic c=2.5f
-XCWP outp vss cparasitic c=2f
-XCWN outn vss cparasitic c=2f
+* Output loads: the routed logic's pins and wires on the heavier channel
+.include $ROOT/cells/logic_loads.spice
+XLOAD outp outn vss comparator_load
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vddc)

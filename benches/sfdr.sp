@@ -46,6 +46,10 @@ VBITS bits 0 0
 .include $ROOT/cells/cdac.spice
 
 XDUT vinp vinn clk rst_n topa_p topa_n topb_p topb_n phi_a phi_b vdd vss sampler
+
+* The routed logic's pins and wires on the clock gate's outputs
+.include $ROOT/cells/logic_loads.spice
+XLOGICLOAD clk rst_n phi_a phi_b vss vss vss vss vss logic_loads
 XDACA topa_p topa_n bits bits bits bits bits bits bits bits bits bits bits bits bits bits vrefp vrefn vdd vss cdac
 XDACB topb_p topb_n bits bits bits bits bits bits bits bits bits bits bits bits bits bits vrefp vrefn vdd vss cdac
 

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 TOP = "sampler"
 
 # Kit cells that an instance line may name besides MOS; none of them is a transistor
@@ -248,6 +250,10 @@ def deck(header, netlist, ports, pairs, vdd, vrefp, vrefn, cycles=CYCLES):
         f"XDUT {' '.join(ports)} {TOP}",
         f"XDACA topa_p topa_n {bits} vrefp vrefn vdd vss cdac",
         f"XDACB topb_p topb_n {bits} vrefp vrefn vdd vss cdac",
+        "",
+        "* The routed logic's pins and wires on the clock gate's outputs",
+        f".include {ROOT / 'cells' / 'logic_loads.spice'}",
+        "XLOGICLOAD clk rst_n phi_a phi_b vss vss vss vss vss logic_loads",
         "",
         ".control",
         "save " + " ".join(probe(net) for net in nodes),

@@ -15,14 +15,17 @@ ORFS = $(MAKE) -j 1 --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile \
 SOURCES := $(ROOT)/rtl/sar_channel.sv $(ROOT)/rtl/tiadc_logic.sv \
 	$(addprefix $(FLOW_DIR)/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl preserve.tcl post_cts.tcl)
 TABLES := $(BUILD)/logic_delays_slow.spice $(BUILD)/logic_delays_fast.spice
+LOADS := $(BUILD)/logic_loads.spice
 
-.PHONY: all route tables clean
+.PHONY: all route tables loads clean
 
-all: route tables
+all: route tables loads
 
 route: $(RESULTS)/6_final.odb
 
 tables: $(TABLES)
+
+loads: $(LOADS)
 
 # Every run starts from an empty work folder, so that a rebuild gives the same layout
 $(RESULTS)/6_final.odb: $(SOURCES)
@@ -34,6 +37,9 @@ $(RESULTS)/6_final.odb: $(SOURCES)
 
 $(TABLES) &: $(RESULTS)/6_final.odb $(FLOW_DIR)/load.tcl $(FLOW_DIR)/sta.tcl $(FLOW_DIR)/timing.py $(FLOW_DIR)/delay_tables.py
 	cd $(ROOT) && $(PYTHON) -m flow.delay_tables --out $(BUILD)
+
+$(LOADS): $(RESULTS)/6_final.odb $(FLOW_DIR)/load.tcl $(FLOW_DIR)/loads.tcl $(FLOW_DIR)/timing.py $(FLOW_DIR)/logic_loads.py
+	cd $(ROOT) && $(PYTHON) -m flow.logic_loads --out $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

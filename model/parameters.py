@@ -180,6 +180,7 @@ def deck(vdd, vrefp, vrefn, header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'tiadc.spice'}",
+        f".include {ROOT / 'cells' / 'logic_loads.spice'}",
         f".option {OPTIONS}",
         "",
         f"VDD vdd 0 {vdd}",
@@ -216,20 +217,20 @@ def deck(vdd, vrefp, vrefn, header, netlist):
         f"+ {' '.join(dac_bus('b', 'p'))} {' '.join(dac_bus('b', 'n'))}",
         "+ clkc_a clkc_b out_a_p out_a_n out_b_p out_b_n vrefp vrefn vdd 0 tiadc",
         "",
+        "* The routed logic's pins and wires on the core's outputs",
+        "XLOGICLOAD clk rst_n phi_a phi_b out_a_p out_a_n out_b_p out_b_n 0 logic_loads",
+        "",
     ]
     for channel in CHANNELS:
         upper = channel.upper()
         lines += [
             f"* Comparator {upper}: CLKC from a logic output stage, low until the comparator runs alter its",
-            "* source, and outputs loaded by a logic input and a wire",
+            "* source",
             f"VCK{upper} ck{channel}_src 0 {clkc_pulse(vdd, vdd)}",
             f"RCK{upper} ck{channel}_src ck{channel}_in 50",
             f"XMDP{upper} clkc_{channel} ck{channel}_in vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4",
             f"XMDN{upper} clkc_{channel} ck{channel}_in 0 0 sg13_lv_nmos w=2.96u l=0.13u ng=4",
         ]
-        for side in SIDES:
-            lines.append(f"XCL{upper}{side.upper()} out_{channel}_{side} 0 cparasitic c=2.5f")
-            lines.append(f"XCW{upper}{side.upper()} out_{channel}_{side} 0 cparasitic c=2f")
         lines += [
             "* Top-plate bias of the comparator runs and noise analyses, open until they alter it",
             f"VBIAS{upper}P bias{channel}_p 0 dc {COMMON_MODE} ac 1",

@@ -12,6 +12,10 @@
 + DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DCH DVALID DONE_A DONE_B
 + CUTS0 CUTS1 CUTS2 CUTS3 CUTS4 CUTS5 CUTS6 CUTS7
 
+* The bridges load nothing, so the routed logic's pins and wires go on the inputs here
+* (cells/logic_loads.spice, which the deck includes)
+XLOADS CLK RST_N PHI_A PHI_B OUTA_P OUTA_N OUTB_P OUTB_N 0 logic_loads
+
 * CLK has its own bridge, whose fall delay (start_bridge) makes up for the start of a
 * conversion taking longer than CLKC's settling rise
 ABRIDGE_CLK [CLK] [d_clk_start] start_bridge
