@@ -28,13 +28,29 @@ XMEQL LATP CLKC LATN VDD sg13_lv_pmos w=1.5u l=0.13u $ equaliser
 XMEQD DIP CLKC DIN VDD sg13_lv_pmos w=2u l=0.13u $ equaliser, the slowest nodes at 0.9 V input
 
 * Outputs
-* Each pull-up PMOS takes its source from the opposite latch node, so an output
-* rises only once the latch has split by more than |Vt|. While both latch nodes
-* sit at the metastable level both outputs stay low, and the ready OR can't fire early.
-XMOPN OUTP LATP VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds OUTP low in reset and metastability
-XMOPP OUTP LATP LATN VDD sg13_lv_pmos w=1u l=0.13u $ about 5 fF load, small to spare the latch nodes
-XMONN OUTN LATN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XMOPN
-XMONP OUTN LATN LATP VDD sg13_lv_pmos w=1u l=0.13u $ as XMOPP
+* Each gated inverter takes its pull-up source from the opposite latch node, so X rises only
+* once the latch has split by more than |Vt|. While both latch nodes sit at the metastable
+* level both outputs stay low, and the ready OR can't fire early.
+XMGPP XP LATP LATN VDD sg13_lv_pmos w=1u l=0.13u $ a few fF on the latch nodes, no more
+XMGPN XP LATP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ X low well before the next CLKC rise, no memory
+XMGNP XN LATN LATP VDD sg13_lv_pmos w=1u l=0.13u $ as XMGPP
+XMGNN XN LATN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMGPN
+
+* NAND with CLKC, so that the outputs fall as soon as CLKC falls rather than after the latch
+* has reset. Both sides share the foot, since only one of them ever pulls down.
+XMYPP YP XP VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds Y while CLKC is high, light on X
+XMYPC YP CLKC VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ sets the reset
+XMYPN YP XP YS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ sets the decision's share after X
+XMYNP YN XN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMYPP
+XMYNC YN CLKC VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ as XMYPC
+XMYNN YN XN YS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMYPN
+XMYS YS CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ shared foot
+
+* Drivers, each the output stage of the kit's inv_8, for the routed logic's 56 fF
+XMOPP OUTP YP VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8
+XMOPN OUTP YP VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8
+XMONP OUTN YN VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8
+XMONN OUTN YN VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8
 
 * Wire loads
 XCWTAIL TAIL VSS cparasitic c=1f
@@ -47,4 +63,8 @@ XCWINN INN VSS cparasitic c=2f
 XCWCLKC CLKC VSS cparasitic c=2f
 XCWOUTP OUTP VSS cparasitic c=0.5f
 XCWOUTN OUTN VSS cparasitic c=0.5f
+XCWXP XP VSS cparasitic c=0.5f
+XCWXN XN VSS cparasitic c=0.5f
+XCWYP YP VSS cparasitic c=1f
+XCWYN YN VSS cparasitic c=1f
 .ends comparator
