@@ -1,6 +1,6 @@
 """Whole converter at one corner: the analog core on transistors, the SAR logic in d_cosim.
 
-Prints sinad_db, analog_power_uw, cut_conversions, eighth_decision_ns, and max_error_lsb
+Prints sinad_db, analog_power_uw, cut_conversions, eighth_decision_ns, last_decision_ns and max_error_lsb
 against the noiseless model run on the same input with parameters from block runs at the
 same corner. `--logic fast` puts the fast-Liberty delay table on the logic in place of the
 slow one, `--rate` changes the conversion rate, and `--tight` runs the transient at the
@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.files import read_columns
 from measure.sinefit import fit_sine
 from model.parameters import parameter_set
 from model.parameters import spiceinit as block_spiceinit
@@ -51,6 +52,7 @@ COMMON_MODE = 0.6
 
 BITS = 7
 CUT_BITS = 8
+DECISIONS = 8
 
 
 def bus(name, width):
@@ -113,7 +115,7 @@ def deck(vdd, vrefp, vrefn, timing, logic="slow", tight=False):
         f".tran 10p {tstop:.4e} 0 50p",
         "",
         ".control",
-        "save vdd#branch vrefp#branch v(clk_src) v(phi_a) v(phi_b) " + " ".join(
+        "save vdd#branch vrefp#branch v(clk_src) v(phi_a) v(phi_b) v(outa_p) v(outa_n) v(outb_p) v(outb_n) " + " ".join(
             f"v({name})" for name in dout + ["dch", "dvalid", "done_a", "done_b"] + cuts),
         "run",
         f"meas tran supply_current avg vdd#branch from={window[0]:.4e} to={window[1]:.4e}",
@@ -150,6 +152,7 @@ def deck(vdd, vrefp, vrefn, timing, logic="slow", tight=False):
         "  let k = k + 1",
         "end",
         "wrdata done v(done_a) v(done_b)",
+        "wrdata comparator_outputs v(outa_p) v(outa_n) v(outb_p) v(outb_n)",
         ".endc",
         ".end",
     ]
@@ -209,6 +212,48 @@ def eighth_decision_ns(done, codes, period):
     if longest == 0.0:
         return None
     return longest * 1e9
+
+
+def rise_times(times, values, threshold):
+    """Instants at which a waveform rises through the threshold, interpolated between points."""
+    above = values > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def decision_times(rises, edges, period):
+    """Rows of sampling edge, then the time from it to each comparator output rise of its
+    conversion in ns, -1 where a rise never came. A conversion's rises are those before the
+    channel's next sampling edge, two periods later."""
+    rises = np.sort(np.asarray(rises))
+    rows = []
+    for edge in sorted(edges):
+        own = rises[(rises > edge) & (rises < edge + 2 * period)]
+        after = [(when - edge) * 1e9 for when in own[:DECISIONS]]
+        rows.append([edge] + after + [-1.0] * (DECISIONS - len(after)))
+    return np.array(rows).reshape(-1, 1 + DECISIONS)
+
+
+def comparator_decisions(path, codes, vdd, period):
+    """Each conversion's decision times from the run's comparator outputs, as the logic's input
+    bridges see them (a rise through vdd/2): rows of channel, sampling edge and decisions."""
+    table = read_columns(path, 8)
+    time = table[:, 0]
+    rows = []
+    for channel, columns in enumerate(((1, 3), (5, 7))):
+        rises = np.concatenate([rise_times(time, table[:, column], vdd / 2) for column in columns])
+        edges = [entry[0] for entry in codes if entry[2] == channel]
+        for row in decision_times(rises, edges, period):
+            rows.append([channel, *row])
+    return np.array(rows)
+
+
+def last_decision_ns(decisions, decision=DECISIONS):
+    """Longest time in ns from a sampling edge to the given decision, None if no conversion got there."""
+    reached = decisions[:, 1 + decision]
+    reached = reached[reached >= 0]
+    return float(reached.max()) if reached.size else None
 
 
 def model_errors(codes, record, timing):
@@ -282,6 +327,14 @@ def main():
     print(f"offset_lsb = {fit.offset - 127.5:.3f}")
     print(f"analog_power_uw = {power_uw:.2f}")
     print(f"cut_conversions = {cuts}")
+    decisions = comparator_decisions(workdir / "comparator_outputs", codes, vdd, timing.period)
+    np.savetxt(workdir / "decisions.txt", decisions, fmt=["%d", "%.6e"] + ["%.4f"] * DECISIONS,
+               header="channel, sampling edge (s), time from it to each comparator output rise (ns, -1 none)")
+    last = last_decision_ns(decisions)
+    if last is None:
+        print("no conversion reached its eighth comparator decision", file=sys.stderr)
+    else:
+        print(f"last_decision_ns = {last:.4f}")
     longest = eighth_decision_ns(done, codes, timing.period)
     if longest is None:
         print("no conversion reached its eighth decision", file=sys.stderr)
