@@ -1,5 +1,5 @@
 """Routed SAR logic from flow/Makefile: slack at the slow and fast Liberty corners, routing
-violations, logic power and the DAC's settling window at the fast corner."""
+violations, logic power, the DAC's settling window at the fast corner and the reading edge's bounds."""
 
 import os
 import re
@@ -68,6 +68,15 @@ def main():
     print(f"logic_power_uw = {power:.2f}")
     print(f"settling_window_ns = {window:.4f}")
     print(f"settling_margin_ns = {window + COMPARATOR_RESET_NS - DAC_SETTLING_NS:.4f}")
+
+    # The record that the SDC's bounds from the ready clocks to CLK assume, and those bounds at
+    # the slow corner, where the CLK tree is slowest
+    reading = corners["slow"].reading_edge
+    print(f"recorded_last_decision_ns = {reading['last_decision']:.4f}")
+    print(f"recorded_seventh_decision_ns = {reading['seventh_decision']:.4f}")
+    print(f"clk_latency_ns = {reading['clk_latency']:.4f}")
+    print(f"last_bit_bound_ns = {reading['last_bit_bound']:.4f}")
+    print(f"upper_bits_bound_ns = {reading['upper_bits_bound']:.4f}")
 
 
 if __name__ == "__main__":

@@ -13,17 +13,21 @@ ORFS = $(MAKE) -j 1 --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(FLOW_DIR)/config.mk WORK_HOME=$(WORK)
 
 SOURCES := $(ROOT)/rtl/sar_channel.sv $(ROOT)/rtl/tiadc_logic.sv \
-	$(addprefix $(FLOW_DIR)/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl preserve.tcl post_cts.tcl)
+	$(addprefix $(FLOW_DIR)/,config.mk constraint.sdc analog_ports.sdc reading_edge.tcl \
+	make_tracks.tcl fastroute.tcl preserve.tcl post_cts.tcl)
 TABLES := $(BUILD)/logic_delays_slow.spice $(BUILD)/logic_delays_fast.spice
 LOADS := $(BUILD)/logic_loads.spice
+PORTS := $(BUILD)/analog_ports.sdc
 
-.PHONY: all route tables loads clean
+.PHONY: all route tables loads ports clean
 
-all: route tables loads
+all: route tables loads ports
 
 route: $(RESULTS)/6_final.odb
 
 tables: $(TABLES)
+
+ports: $(PORTS)
 
 loads: $(LOADS)
 
@@ -40,6 +44,12 @@ $(TABLES) &: $(RESULTS)/6_final.odb $(FLOW_DIR)/load.tcl $(FLOW_DIR)/sta.tcl $(F
 
 $(LOADS): $(RESULTS)/6_final.odb $(FLOW_DIR)/load.tcl $(FLOW_DIR)/loads.tcl $(FLOW_DIR)/timing.py $(FLOW_DIR)/logic_loads.py
 	cd $(ROOT) && $(PYTHON) -m flow.logic_loads --out $(BUILD)
+
+# The flow reads the committed flow/analog_ports.sdc, never this one, so that a rebuild
+# of the ports does not reroute the logic
+$(PORTS): $(FLOW_DIR)/analog_ports.py $(FLOW_DIR)/analog_ports.sp $(FLOW_DIR)/timing.py $(ROOT)/model/parameters.py \
+	$(addprefix $(ROOT)/cells/,cdac.spice comparator.spice logic_loads.spice)
+	cd $(ROOT) && $(PYTHON) -m flow.analog_ports --out $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -14,11 +14,15 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Drivers and loads
+# The flow reads a copy of this file, so the parts generated beside it are
+# found through LOGIC_SDC
+set flow_dir [file dirname $::env(LOGIC_SDC)]
+
+# Drivers and loads. The DAC bits, CLKC and the comparator outputs get theirs
+# from runs of the analog cells.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
-set_load 0.025 [get_ports {CLKC_A CLKC_B}]
-set_load 0.010 [get_ports {DA_P[*] DA_N[*] DB_P[*] DB_N[*]}]
+source [file join $flow_dir analog_ports.sdc]
 
 # A select rises up to 3 ns after a falling CLK and falls within 0.2 ns to 0.6 ns
 set_input_delay -clock clk -clock_fall -min 0.2 [get_ports {PHI_A PHI_B RST_N}]
@@ -32,6 +36,32 @@ set_output_delay -clock clk -min 0.0 [get_ports {DOUT[*] DOUT_B[*] DCH DVALID CU
 set_output_delay -clock clk -max 2.0 [get_ports {DOUT[*] DOUT_B[*] DCH DVALID CUTS[*]}]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  # The code is read on the rising CLK 1.5 periods after its sampling edge,
+  # and flow/reading_edge.tcl holds the slowest conversion recorded at
+  # slow_hot. OpenSTA adds the capturing flop's CLK latency to a max delay,
+  # so we take the latest CLK arrival at any flop off each bound, which leaves
+  # the ready clocks' own latency in the path and gives the CLK tree no credit.
+  source [file join $flow_dir reading_edge.tcl]
+  set reading_edge_ns [expr {1.5 * [get_property [get_clocks clk] period]}]
+  set clk_latency_ns 0.0
+  foreach pin [all_registers -rise_clock clk -clock_pins] {
+    set arrival [get_property $pin arrival_max_rise]
+    if {![string is double -strict $arrival]} {
+      error "no CLK arrival at [get_full_name $pin]"
+    }
+    set clk_latency_ns [expr {max($clk_latency_ns, $arrival)}]
+  }
+
+  # STA starts a ready clock at its driving cell's input, while the record
+  # times the comparator output where it reaches the logic, so the cell's
+  # earliest delay to any pin on the comparator outputs is given back
+  set port_delay_ns inf
+  foreach pin [get_pins -of_objects [get_nets {OUTA_P OUTA_N OUTB_P OUTB_N}] -filter "direction == input"] {
+    set port_delay_ns [expr {min($port_delay_ns, [get_property $pin arrival_min_rise])}]
+  }
+  set last_bit_bound_ns [expr {$reading_edge_ns - $reading_edge_last_decision_ns - $clk_latency_ns + $port_delay_ns}]
+  set upper_bits_bound_ns [expr {$reading_edge_ns - $reading_edge_seventh_decision_ns - $clk_latency_ns + $port_delay_ns}]
+
   # CLKC falls on either comparator output straight away, so its fall never
   # waits for the delay line. Its rise always waits for it, so the settling window is
   # timed through the delay line.
@@ -69,18 +99,15 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     # CLK and the ready loop are asynchronous, so each crossing gets a bound.
     # The DAC must be back at VREFN well before the channel samples, 5 ns
     # after the CLK edge that clears it. The code must reach the output stage
-    # in the 1.8 ns that the slowest conversion (eighth decision 13.8 ns after
-    # its sampling edge at slow_hot) leaves before the CLK edge.
+    # in what the slowest recorded conversion leaves before the reading edge.
     set_max_delay -ignore_clock_latency 2.5 -from [get_clocks clk] -to [get_clocks $clock]
-    set_max_delay -ignore_clock_latency 1.8 -from [get_clocks $clock] -to [get_clocks clk]
+    set_max_delay $last_bit_bound_ns -from [get_clocks $clock] -to [get_clocks clk]
 
     # The upper code bits and the pointer's upper positions change at the
-    # seventh decision at the latest, which comes at least one decision
-    # earlier: 1.15 ns for the eighth comparator decision and 0.8 ns of reset,
-    # logic and DAC settling at slow_cold. Only the last bit and DONE change
-    # at the eighth and keep the 1.8 ns.
+    # seventh decision at the latest, so they get what the slowest recorded
+    # seventh decision leaves. Only the last bit and DONE change at the eighth.
     set upper_bits [get_cells -regexp [format {channel_%s\.(dn\[[0-6]\]|token\[[2-8]\])\$.*} $channel]]
-    set_max_delay -ignore_clock_latency 3.7 -from $upper_bits -to [get_clocks clk]
+    set_max_delay $upper_bits_bound_ns -from $upper_bits -to [get_clocks clk]
 
     # The conversion starts on the falling CLK, and the first CLKC must not
     # rise before the switch has opened, 0.145 ns after that edge at

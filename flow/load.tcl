@@ -7,8 +7,10 @@ foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SPEF FLOW_SDC} {
   }
 }
 
+# The SDC takes the routed CLK latency, so the parasitics come first
 read_liberty $::env(FLOW_LIBERTY)
 read_db $::env(FLOW_ODB)
-set ::clock_tree_built 1
-read_sdc $::env(FLOW_SDC)
 read_spef $::env(FLOW_SPEF)
+set ::clock_tree_built 1
+set ::env(LOGIC_SDC) $::env(FLOW_SDC)
+read_sdc $::env(FLOW_SDC)

@@ -8,6 +8,9 @@ puts "setup_slack [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold_slack [sta::format_time [sta::worst_slack_cmd min] 4]"
 report_checks -path_delay min_max -group_path_count 3 -format end
 
+# The reading edge's record and the bounds that the SDC set from it
+puts "reading_edge $reading_edge_last_decision_ns $reading_edge_seventh_decision_ns $clk_latency_ns $port_delay_ns $last_bit_bound_ns $upper_bits_bound_ns"
+
 # CLKC's rise through the delay line, early, for the settling window
 set settle [get_pins -of_objects [get_cells -filter "ref_name =~ sg13g2_dlygate4sd*" *] -filter "direction == output"]
 foreach port {CLKC_A CLKC_B} {
@@ -27,6 +30,20 @@ foreach derate {derated nominal} {
   foreach port $ports {
     puts "arrivals $derate [get_name $port]"
     report_arrival -digits 4 $port
+  }
+
+  # STA starts a ready clock at the driving cell's input, so the cell's delay
+  # sits between the clock edge and the nearest pin on the comparator output
+  foreach port {OUTA_P OUTA_N OUTB_P OUTB_N} {
+    set nearest {}
+    foreach property {arrival_min_rise arrival_max_rise arrival_min_fall arrival_max_fall} {
+      set values {}
+      foreach pin [get_pins -of_objects [get_nets $port] -filter "direction == input"] {
+        lappend values [get_property $pin $property]
+      }
+      lappend nearest [tcl::mathfunc::min {*}$values]
+    }
+    puts "port_delay $derate $port $nearest"
   }
 }
 foreach clock {clk ready_a ready_b} {

@@ -21,9 +21,13 @@ LIBERTY = {
 }
 
 CHANNELS = {"a": "A", "b": "B"}
+COMPARATOR_PORTS = ["OUTA_P", "OUTA_N", "OUTB_P", "OUTB_N"]
 WORD_PORTS = [f"DOUT[{bit}]" for bit in range(8)] + ["DCH", "DVALID"] + [f"CUTS[{bit}]" for bit in range(8)]
 
 ARRIVAL = re.compile(r"^\((\S+) ([\^v])\) r (\S+):(\S+) f (\S+):(\S+)$")
+
+# What flow/sta.tcl prints of the reading edge, in ns and in this order
+READING_EDGE = ["last_decision", "seventh_decision", "clk_latency", "port_delay", "last_bit_bound", "upper_bits_bound"]
 
 
 @dataclass
@@ -35,6 +39,11 @@ class Timing:
     arrivals: dict = field(default_factory=dict)
     # CLKC port -> earliest rise through the delay line, from the ready clock's fall, in ns
     settle_rise: dict = field(default_factory=dict)
+    # READING_EDGE name -> ns
+    reading_edge: dict = field(default_factory=dict)
+    # (derate, comparator port) -> arrival at its nearest pin (rise early, rise late, fall early,
+    # fall late) in ns from the ready clock's rising edge
+    port_delays: dict = field(default_factory=dict)
 
     def arrival(self, derate, port, clock, clock_edge, edge):
         key = (derate, port, clock, clock_edge, edge)
@@ -57,6 +66,8 @@ def parse_sta(text):
     periods = {}
     arrivals = {}
     settle_rise = {}
+    reading_edge = None
+    port_delays = {}
     current = None
     settle_port = None
     for line in text.splitlines():
@@ -68,6 +79,20 @@ def parse_sta(text):
             setup = float(fields[1])
         elif fields[0] == "hold_slack" and len(fields) == 2:
             hold = float(fields[1])
+        elif fields[0] == "reading_edge":
+            if reading_edge is not None or len(fields) != 1 + len(READING_EDGE):
+                raise ValueError(f"unreadable reading edge: {line}")
+            try:
+                reading_edge = dict(zip(READING_EDGE, (float(value) for value in fields[1:])))
+            except ValueError:
+                raise ValueError(f"unreadable reading edge: {line}") from None
+        elif fields[0] == "port_delay":
+            if len(fields) != 7 or fields[2] not in COMPARATOR_PORTS or (fields[1], fields[2]) in port_delays:
+                raise ValueError(f"unreadable port delay: {line}")
+            try:
+                port_delays[(fields[1], fields[2])] = tuple(float(value) for value in fields[3:])
+            except ValueError:
+                raise ValueError(f"unreadable port delay: {line}") from None
         elif fields[0] == "waveform" and len(fields) == 3:
             periods[fields[1]] = float(fields[2])
         elif fields[0] == "settle_rise" and len(fields) == 2:
@@ -99,10 +124,16 @@ def parse_sta(text):
             raise ValueError(f"STA printed no period for {clock}")
     if not arrivals:
         raise ValueError("STA printed no arrivals")
+    if reading_edge is None:
+        raise ValueError("STA printed no reading edge")
+    for derate in ("derated", "nominal"):
+        for port in COMPARATOR_PORTS:
+            if (derate, port) not in port_delays:
+                raise ValueError(f"STA printed no {derate} port delay of {port}")
     for letter in CHANNELS.values():
         if f"CLKC_{letter}" not in settle_rise:
             raise ValueError(f"STA printed no settling check of CLKC_{letter}")
-    return Timing(setup, hold, periods, arrivals, settle_rise)
+    return Timing(setup, hold, periods, arrivals, settle_rise, reading_edge, port_delays)
 
 
 def run_sta(corner, log_dir, results=RESULTS):
@@ -122,7 +153,7 @@ def run_sta(corner, log_dir, results=RESULTS):
     return parse_sta(result.stdout)
 
 
-# Path delays, each from its clock's edge at the port
+# Path delays, each from its clock's edge at the port, or from the comparator output for the ready clocks
 
 def _edge_time(timing, clock, clock_edge):
     return 0.0 if clock_edge == "rise" else timing.periods[clock] / 2
@@ -133,6 +164,24 @@ def _delay(timing, derate, port, clock, clock_edge, edge, pick):
     return (early if pick == "early" else late) - _edge_time(timing, clock, clock_edge)
 
 
+def port_delay(timing, derate, channel, clock_edge, pick):
+    """Delay in ns from a ready clock's edge to the comparator output at its nearest pin.
+
+    The co-simulation and the runs time the comparator output where it reaches the logic, so
+    this delay of STA's driving cell comes off every path of the ready clock. A late path gives
+    back the smaller of the two outputs' delays, an early one the larger."""
+    column = (0 if clock_edge == "rise" else 2) + (0 if pick == "early" else 1)
+    letter = CHANNELS[channel]
+    values = [timing.port_delays[(derate, f"OUT{letter}_{side}")][column] for side in ("P", "N")]
+    chosen = max(values) if pick == "early" else min(values)
+    return chosen - _edge_time(timing, f"ready_{channel}", clock_edge)
+
+
+def _ready_delay(timing, derate, port, channel, clock_edge, edge, pick):
+    return (_delay(timing, derate, port, f"ready_{channel}", clock_edge, edge, pick)
+            - port_delay(timing, derate, channel, clock_edge, pick))
+
+
 def path_delays(timing, derate="nominal"):
     """Delays in ns of the co-simulation's paths, each the worst of its ports and channels.
 
@@ -140,18 +189,17 @@ def path_delays(timing, derate="nominal"):
     (the gate's controlling input); every other edge waits for its latest input and takes the latest."""
     clkc_fall, clkc_rise, dac_rise, dac_fall, done_rise, done_fall, start = [], [], [], [], [], [], []
     for channel, letter in CHANNELS.items():
-        clock = f"ready_{channel}"
-        clkc_fall.append(_delay(timing, derate, f"CLKC_{letter}", clock, "rise", "fall", "early"))
-        clkc_rise.append(_delay(timing, derate, f"CLKC_{letter}", clock, "fall", "rise", "late"))
+        clkc_fall.append(_ready_delay(timing, derate, f"CLKC_{letter}", channel, "rise", "fall", "early"))
+        clkc_rise.append(_ready_delay(timing, derate, f"CLKC_{letter}", channel, "fall", "rise", "late"))
         # The first CLKC rise of a conversion, through the start gate. Its latest arrival runs
         # through the clear's recovery arcs, which never raise CLKC, so the earliest is taken.
         start.append(_delay(timing, derate, f"CLKC_{letter}", "clk", "fall", "rise", "early"))
         for side in ("P", "N"):
             for bit in range(7):
                 port = f"D{letter}_{side}[{bit}]"
-                dac_rise.append(_delay(timing, derate, port, clock, "rise", "rise", "late"))
+                dac_rise.append(_ready_delay(timing, derate, port, channel, "rise", "rise", "late"))
                 dac_fall.append(_delay(timing, derate, port, "clk", "rise", "fall", "late"))
-        done_rise.append(_delay(timing, derate, f"DONE_{letter}", clock, "rise", "rise", "late"))
+        done_rise.append(_ready_delay(timing, derate, f"DONE_{letter}", channel, "rise", "rise", "late"))
         done_fall.append(_delay(timing, derate, f"DONE_{letter}", "clk", "rise", "fall", "late"))
     word_rise = [_delay(timing, derate, port, "clk", "rise", "rise", "late") for port in WORD_PORTS]
     word_fall = [_delay(timing, derate, port, "clk", "rise", "fall", "late") for port in WORD_PORTS]
@@ -168,13 +216,12 @@ def settling_window(timing):
     """Shortest time in ns from a DAC bit's rise to the next CLKC rise, less the comparator's reset.
 
     CLKC falls early, the comparator resets, and CLKC rises again early through the delay line,
-    while the bit rises late, all with the SDC's derates."""
+    while the bit rises late, all with the SDC's derates and from the comparator output."""
     windows = []
     for channel, letter in CHANNELS.items():
-        clock = f"ready_{channel}"
-        fall = _delay(timing, "derated", f"CLKC_{letter}", clock, "rise", "fall", "early")
-        rise = timing.settle_rise[f"CLKC_{letter}"]
-        bits = [_delay(timing, "derated", f"D{letter}_{side}[{bit}]", clock, "rise", "rise", "late")
+        fall = _ready_delay(timing, "derated", f"CLKC_{letter}", channel, "rise", "fall", "early")
+        rise = timing.settle_rise[f"CLKC_{letter}"] - port_delay(timing, "derated", channel, "fall", "early")
+        bits = [_ready_delay(timing, "derated", f"D{letter}_{side}[{bit}]", channel, "rise", "rise", "late")
                 for side in ("P", "N") for bit in range(7)]
         windows.append(fall + rise - max(bits))
     return min(windows)
