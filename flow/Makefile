@@ -13,7 +13,7 @@ ORFS = $(MAKE) -j 1 --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(FLOW_DIR)/config.mk WORK_HOME=$(WORK)
 
 SOURCES := $(ROOT)/rtl/sar_channel.sv $(ROOT)/rtl/tiadc_logic.sv \
-	$(addprefix $(FLOW_DIR)/,config.mk constraint.sdc analog_ports.sdc reading_edge.tcl \
+	$(addprefix $(FLOW_DIR)/,config.mk constraint.sdc analog_ports.sdc reading_edge.tcl io.tcl \
 	make_tracks.tcl fastroute.tcl preserve.tcl post_cts.tcl)
 TABLES := $(BUILD)/logic_delays_slow.spice $(BUILD)/logic_delays_fast.spice
 LOADS := $(BUILD)/logic_loads.spice

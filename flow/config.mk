@@ -29,6 +29,7 @@ export LOGIC_SDC = $(SDC_FILE)
 export DONT_BUFFER_PORTS = 1
 
 # Floorplan
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 
