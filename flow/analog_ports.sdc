@@ -37,7 +37,7 @@ set_load 0.0009 [get_ports {DA_N[0] DB_N[0]}]
 set_load 0.0577 [get_ports {CLKC_A CLKC_B}]
 
 # Comparator outputs into the routed load at ss, 1.08 V, 125 C, against the slow Liberty's buffers at zero input transition
-# OUTN (48.94 fF): rise 60 ps, fall 54 ps
-# OUTP (60.35 fF): rise 69 ps, fall 61 ps
-# Largest ratio to the comparator's transitions: sg13g2_buf_1 5.63, sg13g2_buf_2 2.93, sg13g2_buf_4 1.69, sg13g2_buf_8 1.04, sg13g2_buf_16 1.57
+# OUTN (48.13 fF): rise 60 ps, fall 53 ps
+# OUTP (54.39 fF): rise 65 ps, fall 57 ps
+# Largest ratio to the comparator's transitions: sg13g2_buf_1 5.47, sg13g2_buf_2 2.85, sg13g2_buf_4 1.67, sg13g2_buf_8 1.04, sg13g2_buf_16 1.55
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports {OUTA_P OUTA_N OUTB_P OUTB_N}]
