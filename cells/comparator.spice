@@ -14,13 +14,13 @@ XMINN DIN INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ as XMINP
 * Latch
 XMLNP LATP LATN DIP VSS sg13_lv_nmos w=4u l=0.2u ng=2 $ offset share about half of the pair's
 XMLNN LATN LATP DIN VSS sg13_lv_nmos w=4u l=0.2u ng=2 $ as XMLNP
-XMLPP LATP LATN VDD VDD sg13_lv_pmos w=3u l=0.2u ng=2 $ lower |Vt| than 0.13u for regeneration at 1.08 V, -40 C
-XMLPN LATN LATP VDD VDD sg13_lv_pmos w=3u l=0.2u ng=2 $ as XMLPP
+XMLPP LATP LATN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ regenerates faster at 1.08 V, -40 C than 0.2u despite its higher |Vt|
+XMLPN LATN LATP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ as XMLPP
 
 * Reset
 * Both pairs of nodes are also shorted together while CLKC is low, so that a
 * decision leaves no memory after a 0.3 ns reset.
-XMRLP LATP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ outputs low within 0.2 ns at slow_cold
+XMRLP LATP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ latch level again within 0.3 ns at slow_cold
 XMRLN LATN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XMRLP
 XMRDP DIP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ also recharges the tail through the pair at 0.9 V input
 XMRDN DIN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XMRDP
@@ -31,22 +31,22 @@ XMEQD DIP CLKC DIN VDD sg13_lv_pmos w=2u l=0.13u $ equaliser, the slowest nodes 
 * Each gated inverter takes its pull-up source from the opposite latch node, so X rises only
 * once the latch has split by more than |Vt|. While both latch nodes sit at the metastable
 * level both outputs stay low, and the ready OR can't fire early.
-XMGPP XP LATP LATN VDD sg13_lv_pmos w=1u l=0.13u $ a few fF on the latch nodes, no more
-XMGPN XP LATP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ X low well before the next CLKC rise, no memory
+XMGPP XP LATP LATN VDD sg13_lv_pmos w=1u l=0.13u $ wider slows the latch more than it speeds X
+XMGPN XP LATP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ X low before the next CLKC rise, or the next decision is slowed
 XMGNP XN LATN LATP VDD sg13_lv_pmos w=1u l=0.13u $ as XMGPP
 XMGNN XN LATN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMGPN
 
 * NAND with CLKC, so that the outputs fall as soon as CLKC falls rather than after the latch
-* has reset. Both sides share the foot, since only one of them ever pulls down.
-XMYPP YP XP VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds Y while CLKC is high, light on X
-XMYPC YP CLKC VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ sets the reset
-XMYPN YP XP YS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ sets the decision's share after X
+* has reset. Both sides share the foot, because only one of them ever pulls down.
+XMYPP YP XP VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds the loser's Y high, light on X
+XMYPC YP CLKC VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ reset within 0.15 ns at slow_cold, each um adds to CLKC's load
+XMYPN YP XP YS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMYNP YN XN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMYPP
-XMYNC YN CLKC VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ as XMYPC
-XMYNN YN XN YS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMYPN
-XMYS YS CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ shared foot
+XMYNC YN CLKC VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ as XMYPC
+XMYNN YN XN YS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMYS YS CLKC VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ shared foot, wider buys little
 
-* Drivers, each the output stage of the kit's inv_8, for the routed logic's 56 fF
+* Drivers, each the output stage of the kit's inv_8 and buf_8, for the routed logic's 56 fF
 XMOPP OUTP YP VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8
 XMOPN OUTP YP VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8
 XMONP OUTN YN VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8
