@@ -51,6 +51,7 @@ save v(clkc) v(outp) v(outn) v(inp) v(inn) v(vddc) i(vddc)
 tran 2p 5.75n
 
 let vhalf = v(vddc)[0]/2
+let vlow = v(vddc)[0]/10
 
 * Sentinels, since a failed meas keeps the old value
 let tclk1 = -1
@@ -60,6 +61,7 @@ let tfall2 = -1
 let tdecide1 = -1
 let tdecide2 = -1
 let treset = -1
+let tquiet = -1
 meas tran tclk1 when v(clkc)=$&vhalf rise=1
 meas tran tclk2 when v(clkc)=$&vhalf rise=2
 meas tran tfall1 when v(clkc)=$&vhalf fall=1
@@ -69,7 +71,9 @@ if tclk1 < 0 or tclk2 < 0 or tfall1 < 0 or tfall2 < 0
   quit 1
 end
 
-* Input common mode before the first edge, input at each rising edge, and outputs in reset
+* Input common mode before the first edge, input at each rising edge, and outputs in reset.
+* An output counts as low under a tenth of VDD, and must be low for the last 50 ps before CLKC
+* rises, so that the check does not pass on an output still falling.
 meas tran inp0 find v(inp) at=1n
 meas tran inn0 find v(inn) at=1n
 meas tran inp1 find v(inp) at=$&tclk1
@@ -78,10 +82,10 @@ meas tran inp2 find v(inp) at=$&tclk2
 meas tran inn2 find v(inn) at=$&tclk2
 meas tran idlep max v(outp) from=1n to=$&tclk1
 meas tran idlen max v(outn) from=1n to=$&tclk1
-let tready = tclk2 - 10e-12
+let tready = tclk2 - 50e-12
 meas tran resetp max v(outp) from=$&tready to=$&tclk2
 meas tran resetn max v(outn) from=$&tready to=$&tclk2
-if idlep > vhalf or idlen > vhalf or resetp > vhalf or resetn > vhalf
+if idlep > vlow or idlen > vlow or resetp > vlow or resetn > vlow
   echo "Error: an output is high while CLKC is low"
   quit 1
 end
@@ -92,10 +96,12 @@ meas tran highn1 max v(outn) from=$&tclk1 to=$&tfall1
 if inp1 > inn1
   meas tran tdecide1 when v(outp)=$&vhalf rise=1 from=$&tclk1
   meas tran treset when v(outp)=$&vhalf fall=1 from=$&tfall1
+  meas tran tquiet when v(outp)=$&vlow fall=1 from=$&tfall1
   let wrong1 = highn1
 else
   meas tran tdecide1 when v(outn)=$&vhalf rise=1 from=$&tclk1
   meas tran treset when v(outn)=$&vhalf fall=1 from=$&tfall1
+  meas tran tquiet when v(outn)=$&vlow fall=1 from=$&tfall1
   let wrong1 = highp1
 end
 
@@ -114,7 +120,7 @@ if (inp1 - inn1)*(inp2 - inn2) > 0
   echo "Error: the input did not reverse between the decisions"
   quit 1
 end
-if wrong1 > vhalf or wrong2 > vhalf
+if wrong1 > vlow or wrong2 > vlow
   echo "Error: the wrong output rose"
   quit 1
 end
@@ -122,7 +128,7 @@ if tdecide1 < 0 or tdecide1 > tfall1 or tdecide2 < 0 or tdecide2 > tfall2
   echo "Error: no output rose"
   quit 1
 end
-if treset < 0 or treset > tclk2
+if treset < 0 or tquiet < treset or tquiet > tclk2
   echo "Error: the outputs did not reset"
   quit 1
 end
@@ -137,6 +143,8 @@ let decision_ns = (tdecide2 - tclk2)*1e9
 print decision_ns
 let reset_ns = (treset - tfall1)*1e9
 print reset_ns
+let low_margin_ns = (tclk2 - tquiet)*1e9
+print low_margin_ns
 let energy_fj = -charge*v(vddc)[0]*1e15
 print energy_fj
 let vcm_v = (inp0 + inn0)/2
