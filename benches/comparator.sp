@@ -40,14 +40,16 @@ RCLK clksrc clkin 50
 XMDP clkc clkin vddl vddl sg13_lv_pmos w=4.48u l=0.13u ng=4
 XMDN clkc clkin vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4
 
-XDUT inp inn clkc outp outn vddc vss comparator
+* The comparator's clock pin through an ammeter, for the load that it puts on the logic
+VCLKC clkc clkc_pin 0
+XDUT inp inn clkc_pin outp outn vddc vss comparator
 
 * Output loads: the routed logic's pins and wires on the heavier channel
 .include $ROOT/cells/logic_loads.spice
 XLOAD outp outn vss comparator_load
 
 .control
-save v(clkc) v(outp) v(outn) v(inp) v(inn) v(vddc) i(vddc)
+save v(clkc) v(outp) v(outn) v(inp) v(inn) v(vddc) i(vddc) i(vclkc)
 tran 2p 5.75n
 
 let vhalf = v(vddc)[0]/2
@@ -133,10 +135,14 @@ if treset < 0 or tquiet < treset or tquiet > tclk2
   quit 1
 end
 
-* Figures. Energy is taken from the comparator's supply over the first cycle.
+* Figures. Energy is taken from the comparator's supply over the first cycle, and the clock
+* pin's load from the charge of its first rising edge.
 let tstart = tclk1 - 50e-12
 let tend = tclk2 - 50e-12
 meas tran charge integ i(vddc) from=$&tstart to=$&tend
+let tedge = tclk1 - 100e-12
+let tsettled = tclk1 + 300e-12
+meas tran clkc_charge integ i(vclkc) from=$&tedge to=$&tsettled
 let decision_ns = (tdecide1 - tclk1)*1e9
 print decision_ns
 let decision_ns = (tdecide2 - tclk2)*1e9
@@ -147,6 +153,8 @@ let low_margin_ns = (tclk2 - tquiet)*1e9
 print low_margin_ns
 let energy_fj = -charge*v(vddc)[0]*1e15
 print energy_fj
+let clkc_load_ff = clkc_charge/v(vddc)[0]*1e15
+print clkc_load_ff
 let vcm_v = (inp0 + inn0)/2
 print vcm_v
 .endc
