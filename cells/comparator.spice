@@ -40,17 +40,17 @@ XMGNN XN LATN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMGPN
 * has reset. Both sides share the foot, because only one of them ever pulls down.
 XMYPP YP XP VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds the loser's Y high, light on X
 XMYPC YP CLKC VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ reset within 0.15 ns at slow_cold, each um adds to CLKC's load
-XMYPN YP XP YS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMYPN YP XP YS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ with the foot drives the driver's 24 fF, wider loads X
 XMYNP YN XN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMYPP
 XMYNC YN CLKC VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ as XMYPC
-XMYNN YN XN YS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMYNN YN XN YS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMYPN
 XMYS YS CLKC VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ shared foot, wider buys little
 
 * Drivers, each the output stage of the kit's inv_8 and buf_8, for the routed logic's 56 fF
-XMOPP OUTP YP VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8
-XMOPN OUTP YP VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8
-XMONP OUTN YN VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8
-XMONN OUTN YN VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8
+XMOPP OUTP YP VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8 $ decision edge
+XMOPN OUTP YP VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8 $ reset edge, half as wide costs 30 ps of reset for 10 ps of decision
+XMONP OUTN YN VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8 $ as XMOPP
+XMONN OUTN YN VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8 $ as XMOPN
 
 * Wire loads
 XCWTAIL TAIL VSS cparasitic c=1f
