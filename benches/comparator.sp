@@ -34,11 +34,18 @@ VBOTN botsn 0 pwl(0 0 {tstep} 0 {tstep + 50p} {bstep})
 RBOTP botsp botp 100
 RBOTN botsn botn 100
 
-* CLKC from a logic output stage, driven by a 50 ohm source with 50 ps edges
+* CLKC from the logic's own gate, the kit's nor3_2 (loop_clkc of the SAR channel). Its A and B
+* inputs, the comparator outputs, are held low as between decisions, and C, the settling
+* delay's NAND, is driven through 50 ohm with 50 ps edges.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 VCLK clksrc 0 pulse({vdd} 0 2n 50p 50p {thigh - 50p} {thigh + tlow})
-RCLK clksrc clkin 50
-XMDP clkc clkin vddl vddl sg13_lv_pmos w=4.48u l=0.13u ng=4
-XMDN clkc clkin vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4
+RCLK clksrc gatein 50
+XGATE clkc vss vss gatein vddl vss sg13g2_nor3_2
+
+* Wire from the gate to the comparator: the routed logic's CLKC_B, the longer of the two
+* channels (5.69 fF in report_net of the routed logic). The top-level run to the comparator
+* is not drawn yet and is left out, as on the outputs.
+XCWIRE clkc vss cparasitic c=5.69f
 
 * The comparator's clock pin through an ammeter, for the load that it puts on the logic
 VCLKC clkc clkc_pin 0
@@ -49,7 +56,7 @@ XDUT inp inn clkc_pin outp outn vddc vss comparator
 XLOAD outp outn vss comparator_load
 
 .control
-save v(clkc) v(outp) v(outn) v(inp) v(inn) v(vddc) i(vddc) i(vclkc)
+save v(gatein) v(clkc) v(outp) v(outn) v(inp) v(inn) v(vddc) i(vddc) i(vclkc)
 tran 2p 5.75n
 
 let vhalf = v(vddc)[0]/2
@@ -60,6 +67,9 @@ let tclk1 = -1
 let tclk2 = -1
 let tfall1 = -1
 let tfall2 = -1
+let tgate1 = -1
+let tgate2 = -1
+let tgatefall1 = -1
 let tdecide1 = -1
 let tdecide2 = -1
 let treset = -1
@@ -68,8 +78,15 @@ meas tran tclk1 when v(clkc)=$&vhalf rise=1
 meas tran tclk2 when v(clkc)=$&vhalf rise=2
 meas tran tfall1 when v(clkc)=$&vhalf fall=1
 meas tran tfall2 when v(clkc)=$&vhalf fall=2
+meas tran tgate1 when v(gatein)=$&vhalf fall=1
+meas tran tgate2 when v(gatein)=$&vhalf fall=2
+meas tran tgatefall1 when v(gatein)=$&vhalf rise=1 from=$&tgate1
 if tclk1 < 0 or tclk2 < 0 or tfall1 < 0 or tfall2 < 0
   echo "Error: CLKC made fewer than two pulses"
+  quit 1
+end
+if tgate1 < 0 or tgate2 < 0 or tgatefall1 < 0 or tgate1 > tclk1 or tgate2 > tclk2 or tgatefall1 > tfall1
+  echo "Error: the gate's input edges were not found ahead of CLKC's"
   quit 1
 end
 
@@ -135,25 +152,41 @@ if treset < 0 or tquiet < treset or tquiet > tclk2
   quit 1
 end
 
-* Figures. Energy is taken from the comparator's supply over the first cycle, and the clock
-* pin's load from the charge of its first rising edge.
+* Figures. decision_ns and reset_ns start at CLKC's crossing at the comparator's pin, as the
+* comparator_delay row defines it. gate_decision_ns and gate_reset_ns start at the gate's input
+* edge, which is what the loop sees. Energy is taken from the comparator's supply over the first
+* cycle, and the clock pin's load from the charge of its first rising edge over that edge's swing.
 let tstart = tclk1 - 50e-12
 let tend = tclk2 - 50e-12
 meas tran charge integ i(vddc) from=$&tstart to=$&tend
-let tedge = tclk1 - 100e-12
-let tsettled = tclk1 + 300e-12
+let tedge = tgate1 - 50e-12
+let vtop = 0.98*v(vddc)[0]
+let tsettled = -1
+meas tran tsettled when v(clkc)=$&vtop rise=1 from=$&tedge
+if tsettled < 0 or tsettled > tfall1
+  echo "Error: CLKC did not reach 98 % of VDD"
+  quit 1
+end
 meas tran clkc_charge integ i(vclkc) from=$&tedge to=$&tsettled
+meas tran clkc_start find v(clkc) at=$&tedge
+meas tran clkc_end find v(clkc) at=$&tsettled
 let decision_ns = (tdecide1 - tclk1)*1e9
 print decision_ns
 let decision_ns = (tdecide2 - tclk2)*1e9
 print decision_ns
+let gate_decision_ns = (tdecide1 - tgate1)*1e9
+print gate_decision_ns
+let gate_decision_ns = (tdecide2 - tgate2)*1e9
+print gate_decision_ns
 let reset_ns = (treset - tfall1)*1e9
 print reset_ns
+let gate_reset_ns = (treset - tgatefall1)*1e9
+print gate_reset_ns
 let low_margin_ns = (tclk2 - tquiet)*1e9
 print low_margin_ns
 let energy_fj = -charge*v(vddc)[0]*1e15
 print energy_fj
-let clkc_load_ff = clkc_charge/v(vddc)[0]*1e15
+let clkc_load_ff = clkc_charge/(clkc_end - clkc_start)*1e15
 print clkc_load_ff
 let vcm_v = (inp0 + inn0)/2
 print vcm_v

@@ -28,12 +28,16 @@ XCDACN inn botn cap_cmim w=13.65u l=13.65u
 RBOTP botp vss 100
 RBOTN botn vss 100
 
-* One CLKC pulse from a logic output stage, driven by a 50 ohm source with 50 ps edges.
-* The 3 ns high time lets an overdrive of 0.01 LSB decide at slow_cold.
+* One CLKC pulse from the logic's own gate, the kit's nor3_2 (loop_clkc of the SAR channel),
+* with A and B held low and C driven through 50 ohm with 50 ps edges. The 3 ns high time lets
+* an overdrive of 0.01 LSB decide at slow_cold.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 VCLK clksrc 0 pulse({vdd} 0 0.5n 50p 50p 3n 10n)
-RCLK clksrc clkin 50
-XMDP clkc clkin vddl vddl sg13_lv_pmos w=4.48u l=0.13u ng=4
-XMDN clkc clkin vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4
+RCLK clksrc gatein 50
+XGATE clkc vss vss gatein vddl vss sg13g2_nor3_2
+
+* Wire from the gate to the comparator, as in the comparator bench
+XCWIRE clkc vss cparasitic c=5.69f
 
 XDUT inp inn clkc outp outn vddc vss comparator
 
