@@ -2,8 +2,20 @@
 
 .subckt comparator INP INN CLKC OUTP OUTN VDD VSS
 
+* Clock input
+* The logic drives CLKC from a nor3_2, whose PMOS stack is slow with any load, so the pin sees
+* one small inverter. Its output feeds two drivers: one for the latch core, strong on the rising
+* edge that starts a decision, and one for the output NAND, strong on the falling edge that
+* resets the outputs.
+XMCKP CLKB CLKC VDD VDD sg13_lv_pmos w=2.2u l=0.13u $ under 10 fF on the pin with XMCKN
+XMCKN CLKB CLKC VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMCCP CLKCORE CLKB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ tail and reset devices, decision edge
+XMCCN CLKCORE CLKB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ a slower fall leaves kickback on the top plates
+XMCOP CLKOUT CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u $ the foot has time until the latch decides
+XMCON CLKOUT CLKB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ output reset edge
+
 * Tail
-XMTAIL TAIL CLKC VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ strong switch, the pair sets the current
+XMTAIL TAIL CLKCORE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ strong switch, the pair sets the current
 
 * Input pair
 * The pair area sets the offset, and L = 0.5u keeps its threshold low and its
@@ -20,12 +32,12 @@ XMLPN LATN LATP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ as XMLPP
 * Reset
 * Both pairs of nodes are also shorted together while CLKC is low, so that a
 * decision leaves no memory after a 0.3 ns reset.
-XMRLP LATP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ latch level again within 0.3 ns at slow_cold
-XMRLN LATN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XMRLP
-XMRDP DIP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ also recharges the tail through the pair at 0.9 V input
-XMRDN DIN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XMRDP
-XMEQL LATP CLKC LATN VDD sg13_lv_pmos w=1.5u l=0.13u $ equaliser
-XMEQD DIP CLKC DIN VDD sg13_lv_pmos w=2u l=0.13u $ equaliser, the slowest nodes at 0.9 V input
+XMRLP LATP CLKCORE VDD VDD sg13_lv_pmos w=2u l=0.13u $ latch level again within 0.3 ns at slow_cold
+XMRLN LATN CLKCORE VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XMRLP
+XMRDP DIP CLKCORE VDD VDD sg13_lv_pmos w=2u l=0.13u $ also recharges the tail through the pair at 0.9 V input
+XMRDN DIN CLKCORE VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XMRDP
+XMEQL LATP CLKCORE LATN VDD sg13_lv_pmos w=1.5u l=0.13u $ equaliser
+XMEQD DIP CLKCORE DIN VDD sg13_lv_pmos w=2u l=0.13u $ equaliser, the slowest nodes at 0.9 V input
 
 * Outputs
 * Each gated inverter takes its pull-up source from the opposite latch node, so X rises only
@@ -36,15 +48,15 @@ XMGPN XP LATP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ X low before the next CLKC r
 XMGNP XN LATN LATP VDD sg13_lv_pmos w=1u l=0.13u $ as XMGPP
 XMGNN XN LATN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMGPN
 
-* NAND with CLKC, so that the outputs fall as soon as CLKC falls rather than after the latch
-* has reset. Both sides share the foot, because only one of them ever pulls down.
+* NAND with the clock, so that the outputs fall as soon as CLKC falls rather than after the
+* latch has reset. Both sides share the foot, because only one of them ever pulls down.
 XMYPP YP XP VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds the loser's Y high, light on X
-XMYPC YP CLKC VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ reset within 0.15 ns at slow_cold, each um adds to CLKC's load
+XMYPC YP CLKOUT VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ output reset edge, each um loads CLKOUT
 XMYPN YP XP YS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ with the foot drives the driver's 24 fF, wider loads X
 XMYNP YN XN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMYPP
-XMYNC YN CLKC VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ as XMYPC
+XMYNC YN CLKOUT VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ as XMYPC
 XMYNN YN XN YS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMYPN
-XMYS YS CLKC VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ shared foot, wider buys little
+XMYS YS CLKOUT VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ shared foot, wider buys little
 
 * Drivers, each the output stage of the kit's inv_8 and buf_8, for the routed logic's 56 fF
 XMOPP OUTP YP VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8 $ decision edge
@@ -60,7 +72,10 @@ XCWLATP LATP VSS cparasitic c=1.5f
 XCWLATN LATN VSS cparasitic c=1.5f
 XCWINP INP VSS cparasitic c=2f
 XCWINN INN VSS cparasitic c=2f
-XCWCLKC CLKC VSS cparasitic c=2f
+XCWCLKC CLKC VSS cparasitic c=0.5f
+XCWCLKB CLKB VSS cparasitic c=1f
+XCWCLKCORE CLKCORE VSS cparasitic c=1.5f
+XCWCLKOUT CLKOUT VSS cparasitic c=1f
 XCWOUTP OUTP VSS cparasitic c=0.5f
 XCWOUTN OUTN VSS cparasitic c=0.5f
 XCWXP XP VSS cparasitic c=0.5f
