@@ -4,8 +4,9 @@
 .param vcm=0.557
 .param overdrive_mv=1
 
-* CLKC high and low times. The low time is the loop's reset and DAC settling window.
-.param thigh=1.6n
+* CLKC high and low times. The low time is the loop's reset and DAC settling window. The high
+* time lets a decision of up to about 2.2 ns at slow_cold be measured rather than lost.
+.param thigh=2.4n
 .param tlow=0.3n
 
 * Supplies: the comparator's own, so that its energy is read alone
@@ -57,7 +58,7 @@ XLOAD outp outn vss comparator_load
 
 .control
 save v(gatein) v(clkc) v(outp) v(outn) v(inp) v(inn) v(vddc) i(vddc) i(vclkc)
-tran 2p 5.75n
+tran 2p 7.4n
 
 let vhalf = v(vddc)[0]/2
 let vlow = v(vddc)[0]/10
