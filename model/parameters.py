@@ -72,6 +72,11 @@ CLKC_HIGH = 1.6e-9
 DECIDE_BY = CLKC_AT + CLKC_HIGH - 30e-12
 COMPARATOR_STEP = 20e-12
 COMPARATOR_STOP = CLKC_AT + CLKC_HIGH + 0.4e-9
+# CLKC of each channel comes from the logic's loop_clkc gate, a nor3_2 of the kit. Its wire is
+# the routed logic's (report_net at the slow Liberty corner); the top-level run to the
+# comparator is not drawn yet.
+STANDARD_CELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+CLKC_WIRE = {"a": "4.34f", "b": "5.69f"}
 # 100 kOhm holds the top plates near their bias against the comparator's gate leakage (about
 # 7 nA at tt), and its 64 ns time constant leaves the kickback on the floating plates as in the
 # converter
@@ -181,6 +186,7 @@ def deck(vdd, vrefp, vrefn, header, netlist):
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'tiadc.spice'}",
         f".include {ROOT / 'cells' / 'logic_loads.spice'}",
+        f".include {Path(os.environ['PDK_ROOT']) / STANDARD_CELLS}",
         f".option {OPTIONS}",
         "",
         f"VDD vdd 0 {vdd}",
@@ -224,12 +230,12 @@ def deck(vdd, vrefp, vrefn, header, netlist):
     for channel in CHANNELS:
         upper = channel.upper()
         lines += [
-            f"* Comparator {upper}: CLKC from a logic output stage, low until the comparator runs alter its",
-            "* source",
+            f"* Comparator {upper}: CLKC from the logic's own nor3_2 with A and B low, low until the",
+            "* comparator runs alter the source on its C input, and the channel's routed CLKC wire",
             f"VCK{upper} ck{channel}_src 0 {clkc_pulse(vdd, vdd)}",
             f"RCK{upper} ck{channel}_src ck{channel}_in 50",
-            f"XMDP{upper} clkc_{channel} ck{channel}_in vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4",
-            f"XMDN{upper} clkc_{channel} ck{channel}_in 0 0 sg13_lv_nmos w=2.96u l=0.13u ng=4",
+            f"XGATE{upper} clkc_{channel} 0 0 ck{channel}_in vdd 0 sg13g2_nor3_2",
+            f"XCWIRE{upper} clkc_{channel} 0 cparasitic c={CLKC_WIRE[channel]}",
         ]
         lines += [
             "* Top-plate bias of the comparator runs and noise analyses, open until they alter it",

@@ -268,3 +268,19 @@ def test_deck_holds_each_sample_and_bit():
                 assert f"VD{channel.upper()}_{side.upper()}{bit} " in text
     for channel, kind in p.SAMPLES:
         assert f"@ held {channel} {kind}" in text
+
+
+def test_deck_clocks_each_comparator_from_the_logic_gate(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = p.deck(1.08, 1.0, 0.0, "header.spice", "cells.spice")
+    assert ".include /kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in text
+    assert "XGATEA clkc_a 0 0 cka_in vdd 0 sg13g2_nor3_2" in text
+    assert "XGATEB clkc_b 0 0 ckb_in vdd 0 sg13g2_nor3_2" in text
+    assert "XCWIREA clkc_a 0 cparasitic c=4.34f" in text and "XCWIREB clkc_b 0 cparasitic c=5.69f" in text
+    assert "XMDP" not in text
+
+
+def test_deck_needs_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KeyError):
+        p.deck(1.08, 1.0, 0.0, "header.spice", "cells.spice")
