@@ -46,7 +46,8 @@ def main():
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     with OUTPUT.open("w", newline="") as file:
         file.write(f"# made by: {COMMAND} (signoff sim {CONFIG} comparator --corner {CORNER} --at overdrive_mv=...)\n")
-        file.write("# decision_ns is the slower of the bench's two decisions (OUTP rising, then OUTN after the input reverses)\n")
+        file.write("# decision_ns is the slower of the bench's two decisions (OUTP rising, then OUTN after the input reverses),\n")
+        file.write("# from CLKC's crossing at the comparator's pin, with CLKC from the logic's nor3_2\n")
         writer = csv.writer(file, lineterminator="\n")
         writer.writerow(["overdrive_mv", "decision_ns"])
         for overdrive_mv, time_ns in results:
