@@ -23,6 +23,16 @@ ABRIDGE_IN [RST_N PHI_A PHI_B OUTA_P OUTA_N OUTB_P OUTB_N]
 + [d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 
+* A dac_bridge posts an analog breakpoint on every input change, so each step in which d_cosim
+* runs the logic ends on an input event. Otherwise d_cosim runs every input queued in the step,
+* and when one of them changes an output more than its delay before the step's end, it cuts the
+* step short and drops the inputs queued within a third of that delay after it, whose new levels
+* it has already recorded (a falling CLK 1.8 ps after a decision was lost so). The bridge's
+* analog side drives nothing.
+AMARK [d_clk_start d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n]
++ [mark_clk mark_rst_n mark_phi_a mark_phi_b mark_outa_p mark_outa_n mark_outb_p mark_outb_n] input_mark
+.model input_mark dac_bridge(out_low=0 out_high=1 t_rise=50e-12 t_fall=50e-12)
+
 * One input vector and one output vector, in the order of tiadc_cosim
 ALOGIC [d_clk_start d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n]
 + [z_clkc_a z_clkc_b z_da_p0 z_da_p1 z_da_p2 z_da_p3 z_da_p4 z_da_p5 z_da_p6 z_da_n0 z_da_n1 z_da_n2 z_da_n3 z_da_n4 z_da_n5 z_da_n6 z_db_p0 z_db_p1 z_db_p2 z_db_p3 z_db_p4 z_db_p5 z_db_p6 z_db_n0 z_db_n1
