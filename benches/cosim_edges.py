@@ -40,7 +40,7 @@ OFFSETS_PS = tuple(sorted({*range(-50, -10, 5), *(step / 2 for step in range(-20
 UNDECIDED = 20e-12
 
 # Rising edges from the reading edge to the one that puts the code out
-LATENCY = 0
+LATENCY = 1
 
 # Reset released on the third falling edge; channel A samples on the fourth
 FIRST_SAMPLE = 3

@@ -7,11 +7,3 @@ set loop_cells [get_cells -filter "ref_name =~ sg13g2_dlygate4sd* || name =~ *cl
 set_dont_touch $loop_cells
 set_dont_touch [get_nets -of_objects [get_pins -of_objects $loop_cells]]
 
-# The same for the DONE flags' own buffers to the cut count's selects
-set done_buffers [get_cells -filter "name =~ *.done_?_buffer" *]
-if {[llength $done_buffers] != 2} {
-  puts stderr "preserve.tcl: found [llength $done_buffers] DONE buffers, not 2"
-  exit 1
-}
-set_dont_touch $done_buffers
-set_dont_touch [get_nets -of_objects [get_pins -of_objects $done_buffers]]

@@ -112,6 +112,8 @@ module tiadc_run;
   integer      periods;
   logic  [7:0] raw_a;
   logic  [7:0] raw_b;
+  logic  [7:0] captured_a;
+  logic  [7:0] captured_b;
   real         expected_s;
 
   task automatic wait_until(input real time_s);
@@ -141,33 +143,38 @@ module tiadc_run;
       if (periods > 2 * codes + 100 + int'(reset_release_s / period_s))
         $fatal(1, "model run: %0d periods gave %0d and %0d codes", periods, written_a, written_b);
 
-      // rising edge: the raw codes that the output stage latches
+      // rising edge: the raw codes that the output stage captures, and those
+      // it captured on the edge before, which leave now
       if (rise_s < fall_s) begin
         wait_until(rise_s);
-        raw_a = model.logic_core.code_a;
-        raw_b = model.logic_core.code_b;
+        raw_a = captured_a;
+        raw_b = captured_b;
+        captured_a = model.logic_core.code_a;
+        captured_b = model.logic_core.code_b;
         clk = 1'b1;
         rise_s += period_s;
       end
 
-      // falling edge: read the word that left on the last rising edge
+      // falling edge: read the word that left on the last rising edge, three
+      // periods after its sampling edge, when its channel has sampled again
       wait_until(fall_s);
       if (dvalid === 1'b1 && test) begin
-        expected_s = fall_s - 2.0 * period_s;
-        if (!near(model.channel_b.edge_s, expected_s) || !near(model.channel_a.previous_edge_s, expected_s - period_s))
+        expected_s = fall_s - 3.0 * period_s;
+        if (!near(model.channel_b.previous_edge_s, expected_s)
+            || !near(model.channel_a.previous_edge_s, expected_s - period_s))
           $fatal(1, "model run: test pair at %g s has edges %g and %g s", fall_s,
-                 model.channel_a.previous_edge_s, model.channel_b.edge_s);
+                 model.channel_a.previous_edge_s, model.channel_b.previous_edge_s);
         $fdisplay(out, "pair %.15e %0d %0d %.12e %.12e", expected_s - period_s, dout, dout_b,
-                  model.channel_a.previous_held_v, model.channel_b.held_v);
+                  model.channel_a.previous_held_v, model.channel_b.previous_held_v);
         written_a++;
         written_b++;
       end else if (dvalid === 1'b1) begin
-        expected_s = fall_s - 2.0 * period_s;
-        if (dch === 1'b0 && near(model.channel_a.edge_s, expected_s)) begin
-          $fdisplay(out, "code %.15e 0 %0d %0d %.12e", expected_s, dout, raw_a, model.channel_a.held_v);
+        expected_s = fall_s - 3.0 * period_s;
+        if (dch === 1'b0 && near(model.channel_a.previous_edge_s, expected_s)) begin
+          $fdisplay(out, "code %.15e 0 %0d %0d %.12e", expected_s, dout, raw_a, model.channel_a.previous_held_v);
           written_a++;
-        end else if (dch === 1'b1 && near(model.channel_b.edge_s, expected_s)) begin
-          $fdisplay(out, "code %.15e 1 %0d %0d %.12e", expected_s, dout, raw_b, model.channel_b.held_v);
+        end else if (dch === 1'b1 && near(model.channel_b.previous_edge_s, expected_s)) begin
+          $fdisplay(out, "code %.15e 1 %0d %0d %.12e", expected_s, dout, raw_b, model.channel_b.previous_held_v);
           written_b++;
         end else
           $fatal(1, "model run: code at %g s names channel %b, whose last edge was elsewhere", fall_s, dch);

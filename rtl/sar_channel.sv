@@ -5,7 +5,7 @@
 // tracked since reset, and from then on the comparator paces the loop. Each
 // decision sets its DAC bit and drops CLKC, and CLKC rises again through the
 // settling delay line once the comparator has reset. We clear everything when
-// the channel starts tracking again, and the output stage reads the code on
+// the channel starts tracking again, and the output stage captures the code on
 // that same rising CLK, filled if the eighth decision has not come by then.
 
 module sar_channel #(

@@ -103,10 +103,13 @@ module tiadc_reset_tb;
     if (clkc_a_rises == rises_a) fail("channel A did not start converting its first sample");
     if (clkc_b_rises != rises_b) fail("channel B converted before its first sampling edge");
     if (dvalid !== 1'b0) fail("DVALID high before the first code");
-    run_periods(2);
+    // A's first code is captured on its reading edge and leaves one period later
+    run_periods(1);
+    if (dvalid !== 1'b0) fail("first code out on its reading edge");
+    run_periods(1);
     if (clkc_a_rises - rises_a < 8) fail("channel A did not convert its first sample");
     if (clkc_b_rises - rises_b < 8) fail("channel B did not convert its first sample");
-    if (dvalid !== 1'b1 || cuts !== 8'd0) fail("no first code after release");
+    if (dvalid !== 1'b1 || dch !== 1'b0 || cuts !== 8'd0) fail("no first code after release");
   endtask
 
   initial begin

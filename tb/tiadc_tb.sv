@@ -140,6 +140,8 @@ module tiadc_tb;
   logic signed [4:0] offset_b_at_rise;
   int                decisions_a_at_rise;
   int                decisions_b_at_rise;
+  int                decisions_a_at_capture;
+  int                decisions_b_at_capture;
   int                expected_cuts = 0;
   bit                pending_a = 1'b0;
   logic        [7:0] pending_a_code;
@@ -153,7 +155,8 @@ module tiadc_tb;
     return (a - b < 1e-12) && (b - a < 1e-12);
   endfunction
 
-  // Checks the word that left on the last rising edge
+  // Checks the word that left on the last rising edge. Its code was captured
+  // on the rising edge before, and corrected with the offset of this one.
   task automatic check_outputs();
     real        due_s;
     int         channel;
@@ -163,7 +166,7 @@ module tiadc_tb;
     logic [7:0] expected;
     logic signed [4:0] offset;
 
-    due_s = rise_s - 1.5 * PERIOD_S;
+    due_s = rise_s - 2.5 * PERIOD_S;
     channel = -1;
 
     // a sample that was never put out
@@ -180,12 +183,12 @@ module tiadc_tb;
       channel = 0;
       void'(edges_a.pop_front());
       held_v = helds_a.pop_front();
-      decisions = decisions_a_at_rise - counts_a.pop_front();
+      decisions = decisions_a_at_capture - counts_a.pop_front();
     end else if (edges_b.size() > 0 && near(edges_b[0], due_s)) begin
       channel = 1;
       void'(edges_b.pop_front());
       held_v = helds_b.pop_front();
-      decisions = decisions_b_at_rise - counts_b.pop_front();
+      decisions = decisions_b_at_capture - counts_b.pop_front();
     end
 
     if (channel >= 0) begin
@@ -247,11 +250,13 @@ module tiadc_tb;
   task automatic run_periods(input int count, input bit release_on_last = 1'b0);
     for (int k = 0; k < count; k++) begin
       wait_until(rise_s);
-      test_at_rise        = test;
-      offset_a_at_rise    = offset_a;
-      offset_b_at_rise    = offset_b;
-      decisions_a_at_rise = model.channel_a.decisions;
-      decisions_b_at_rise = model.channel_b.decisions;
+      test_at_rise           = test;
+      offset_a_at_rise       = offset_a;
+      offset_b_at_rise       = offset_b;
+      decisions_a_at_capture = decisions_a_at_rise;
+      decisions_b_at_capture = decisions_b_at_rise;
+      decisions_a_at_rise    = model.channel_a.decisions;
+      decisions_b_at_rise    = model.channel_b.decisions;
       clk = 1'b1;
       wait_until(fall_s);
       if (rst_n === 1'b1) check_outputs();

@@ -49,9 +49,10 @@ def conversions():
     return plan(297e-12)[:20]
 
 
-def test_start_delay_of_the_committed_tables():
-    assert bridge_delays((ROOT / "rtl" / "logic_delays_slow.spice").read_text()) == (1e-12, 297e-12)
-    assert bridge_delays((ROOT / "rtl" / "logic_delays_fast.spice").read_text()) == (1e-12, 129e-12)
+def test_start_delay_of_a_table():
+    text = (ROOT / "tests" / "cases" / "logic_delays_hand.spice").read_text()
+    assert bridge_delays(text) == (1e-12, 1e-12)
+    assert bridge_delays(text.replace("fall_delay=1e-12)", "fall_delay=297e-12)")) == (1e-12, 297e-12)
 
 
 @pytest.mark.parametrize("text", ["", ".model start_bridge adc_bridge(rise_delay=1e-12)\n",
