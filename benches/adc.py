@@ -3,8 +3,9 @@
 Prints sinad_db, analog_power_uw, cut_conversions, eighth_decision_ns, and max_error_lsb
 against the noiseless model run on the same input with parameters from block runs at the
 same corner. `--logic fast` puts the fast-Liberty delay table on the logic in place of the
-slow one, `--rate` changes the conversion rate, and `--tight` runs the transient at the
-tighter tolerance for the record kept outside CI.
+slow one, `--rate` changes the conversion rate, `--duty` the clock's high share (the model,
+whose clock is symmetric, is then left out), and `--tight` runs the transient at the tighter
+tolerance for the record kept outside CI.
 """
 
 import argparse
@@ -24,7 +25,7 @@ from model.run import run_model
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "cosim" / "tiadc_cosim.so"
 
-# Bench clock: first rising edge at 4 ns, falling half a period later (edge midpoints)
+# Bench clock: first rising edge at 4 ns, falling a duty cycle later (edge midpoints)
 RISE_AT = 4e-9
 EDGE = 50e-12
 CODES = 64  # 32 conversions a channel
@@ -33,15 +34,17 @@ CODES = 64  # 32 conversions a channel
 class Timing:
     """Clock, reset and read-out instants at one conversion rate."""
 
-    def __init__(self, rate):
+    def __init__(self, rate, duty=0.5):
         self.period = 1 / rate
-        self.fall_at = RISE_AT + self.period / 2
+        self.duty = duty
+        self.fall_at = RISE_AT + duty * self.period
         # Reset released on the third falling edge; codes read from the tenth period on, 0.6 periods
         # after a rising edge, when DOUT has settled
         self.reset_release = self.fall_at + 2 * self.period
         self.first_read = RISE_AT + 9.6 * self.period
-        # A code leaves on the rising edge 1.5 periods after its sampling edge
-        self.read_to_sample = 2.1 * self.period
+        # A code is captured on the rising edge that starts its channel's next tracking phase
+        # and leaves on the one after, 3 - duty periods after its sampling edge
+        self.read_to_sample = (3.6 - duty) * self.period
         # Coherent tone near the Nyquist frequency: 31 cycles in 64 samples, -0.5 dBFS of 1.0 V
         self.frequency = 31 / 64 * rate
 
@@ -92,7 +95,7 @@ def deck(vdd, vrefp, vrefn, timing, logic="slow", tight=False):
         "RINN vinn_src vinn 50",
         "",
         "* Clock through 50 ohm with 50 ps edges, reset released on a falling edge",
-        f"VCLK clk_src 0 pulse(0 {high} {RISE_AT - EDGE / 2} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
+        f"VCLK clk_src 0 pulse(0 {high} {RISE_AT - EDGE / 2} {EDGE} {EDGE} {timing.duty * period - EDGE} {period})",
         "RCLK clk_src clk 50",
         f"VRST rst_src 0 pwl(0 0 {timing.reset_release - EDGE / 2} 0 {timing.reset_release + EDGE / 2} {high})",
         "RRST rst_src rst_n 50",
@@ -236,9 +239,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--logic", choices=("slow", "fast"), default="slow", help="delay table of the logic")
     parser.add_argument("--rate", type=float, default=100e6, help="conversion rate in samples a second")
+    parser.add_argument("--duty", type=float, default=0.5, help="share of the clock period that CLK is high")
     parser.add_argument("--tight", action="store_true", help="reltol=1e-4 and XSPICE's own truncation tolerance")
     arguments = parser.parse_args()
-    timing = Timing(arguments.rate)
+    if not 0.3 <= arguments.duty <= 0.7:
+        parser.error("--duty must lie between 0.3 and 0.7")
+    timing = Timing(arguments.rate, arguments.duty)
     vdd = float(os.environ["SIGNOFF_VDD"])
     vrefp = float(os.environ["SIGNOFF_VREFP"])
     vrefn = float(os.environ["SIGNOFF_VREFN"])
@@ -288,6 +294,10 @@ def main():
     else:
         print(f"eighth_decision_ns = {longest:.4f}")
     print(f"codes = {len(codes)}")
+
+    if timing.duty != 0.5:
+        print(f"the model runs a symmetric clock, so it is left out at a duty cycle of {timing.duty}", file=sys.stderr)
+        return
 
     # The noiseless model on the same input, with its parameters from block runs at this corner
     parameters = parameter_set(workdir / "blocks")
