@@ -31,10 +31,11 @@ class Net:
 
 
 def _largest_ff(text, what, line):
-    match = re.fullmatch(r"(\S+)-(\S+)", text)
+    # OpenSTA prints one value where the least and the greatest are equal
+    match = re.fullmatch(r"([0-9.eE+]+)(?:-([0-9.eE+]+))?", text)
     if not match:
         raise ValueError(f"unreadable {what} in: {line}")
-    return max(float(match.group(1)), float(match.group(2))) * 1000
+    return max(float(value) for value in match.groups() if value is not None) * 1000
 
 
 def parse_report(text):

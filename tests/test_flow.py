@@ -173,4 +173,11 @@ def test_loads_missing_line_fails(drop):
 
 def test_loads_garbled_capacitance_fails():
     with pytest.raises(ValueError):
-        parse_report(loads_report().replace("Pin capacitance: 0.00734-0.00867", "Pin capacitance: 0.00734"))
+        parse_report(loads_report().replace("Pin capacitance: 0.00734-0.00867", "Pin capacitance: 0.00734-"))
+    with pytest.raises(ValueError):
+        parse_report(loads_report().replace("Wire capacitance: 0.01220-0.01220", "Wire capacitance: n/a"))
+
+
+def test_loads_read_a_single_capacitance():
+    nets = parse_report(loads_report().replace("Wire capacitance: 0.01220-0.01220", "Wire capacitance: 0.01512"))
+    assert nets["CLK"].wire_ff == pytest.approx(15.12)
