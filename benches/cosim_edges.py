@@ -1,9 +1,9 @@
 """Co-simulated logic alone, with comparator decisions placed within 50 ps of CLK edges.
 
 Each conversion checks two edges: its sampling edge is taken when its CLKC rises after it, and its
-reading edge when the word that it leaves has the right channel, code and cut count. Prints the
-edges checked, the edges missed and the codes cut by a late eighth decision, for the slow and fast
-delay tables together."""
+reading edge when its CLKC is low while it tracks and the word that it leaves has the right channel,
+code and cut count. Prints the edges checked, the edges missed and the codes cut by a late eighth
+decision, for the slow and fast delay tables together."""
 
 import argparse
 import os
@@ -27,8 +27,10 @@ EDGE = 50e-12
 SELECT_DELAY = 1.2e-9
 PULSE = 0.4e-9
 
-# Decision times after the sampling edge, clear of every CLK edge by 0.6 ns or more
-DECISIONS = (1.9e-9, 3.1e-9, 6.0e-9, 7.2e-9, 8.4e-9, 11.0e-9, 12.4e-9, 13.6e-9)
+# Decision times after the sampling edge, clear of every CLK edge by 0.6 ns or more. The seventh
+# comparator reset comes 0.3 ns before the reading edge, so the logic raises CLKC just before the
+# clear takes it down again.
+DECISIONS = (1.9e-9, 3.1e-9, 6.0e-9, 7.2e-9, 8.4e-9, 11.0e-9, 14.3e-9, 14.9e-9)
 
 # Each conversion moves three of its decisions onto CLK edges: the third onto the other channel's
 # reading edge, the sixth onto the other channel's sampling edge (at the pin, or as the logic takes
@@ -186,8 +188,8 @@ def crossing_up(time, values, level, start, stop):
 
 
 def check(conversions, table, names, vdd):
-    """Per conversion: its sampling edge taken (CLKC rises) and its reading edge taken (DOUT, DCH,
-    DVALID and CUTS as that edge must leave them)."""
+    """Per conversion: its sampling edge taken (CLKC rises) and its reading edge taken (CLKC low
+    while the channel tracks, and DOUT, DCH, DVALID and CUTS as that edge must leave them)."""
     time = table[:, 0]
     column = {name: table[:, index + 1] for index, name in enumerate(names)}
 
@@ -206,14 +208,15 @@ def check(conversions, table, names, vdd):
     for conversion in conversions:
         sample_at = falling_edge(conversion.sample)
         read_at = rising_edge(conversion.sample + 2)
-        clkc = column["clkc_a" if conversion.channel == 0 else "clkc_b"]
-        started = crossing_up(time, clkc, vdd / 2, sample_at, sample_at + 3e-9) is not None
+        clkc = "clkc_a" if conversion.channel == 0 else "clkc_b"
+        started = crossing_up(time, column[clkc], vdd / 2, sample_at, sample_at + 3e-9) is not None
+        tracking = bit(clkc, read_at + 2.5e-9) == 0
 
         settled = read_at + LATENCY * PERIOD + 2.5e-9
         code = word("dout", settled)
         if code == conversion.cut_code and code != conversion.code:
             cuts += 1
-        read = (bit("dch", settled) == conversion.channel and bit("dvalid", settled) == 1
+        read = (tracking and bit("dch", settled) == conversion.channel and bit("dvalid", settled) == 1
                 and code in conversion.allowed() and word("cuts", settled) == cuts)
         rows.append((conversion, started, read, code, word("cuts", settled)))
     return rows

@@ -49,6 +49,15 @@ def table(corner, delays):
         lines += ["", "* " + text.format(rise=rise, fall=fall),
                   f".model {name} d_buffer(rise_delay={rise - COSIM_OFFSET_PS}e-12 "
                   f"fall_delay={fall - COSIM_OFFSET_PS}e-12)"]
+
+        # CLKC's two delays go to the co-simulation's latch, which takes a rise only once
+        # the fall path agrees, so that no delay element ever withdraws a queued edge
+        if name == "clkc_path":
+            if rise <= fall:
+                raise ValueError(f"CLKC at the {corner} corner rises in {rise} ps and falls in {fall} ps; "
+                                 "its latch needs the rise to be the slower")
+            lines.append(f".param clkc_rise_delay={rise - COSIM_OFFSET_PS}e-12 "
+                         f"clkc_fall_delay={fall - COSIM_OFFSET_PS}e-12")
     return "\n".join(lines) + "\n"
 
 

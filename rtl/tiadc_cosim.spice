@@ -1,7 +1,8 @@
 * Co-simulated SAR logic with a delay element on each output path
 
-* The models (start_bridge, clkc_path, dac_path, word_path, done_path) come from one of the delay
-* tables, rtl/logic_delays_slow.spice or rtl/logic_delays_fast.spice, which the deck includes.
+* The models (start_bridge, dac_path, word_path, done_path) and CLKC's two delays come from one of
+* the delay tables, rtl/logic_delays_slow.spice or rtl/logic_delays_fast.spice, which the deck
+* includes.
 * The library is loaded from the run folder as tiadc_cosim.so.
 
 .subckt tiadc_logic_cosim
@@ -39,9 +40,21 @@ ALOGIC [d_clk_start d_rst_n d_phi_a d_phi_b d_outa_p d_outa_n d_outb_p d_outb_n]
 + z_db_n2 z_db_n3 z_db_n4 z_db_n5 z_db_n6 z_dout0 z_dout1 z_dout2 z_dout3 z_dout4 z_dout5 z_dout6 z_dout7 z_dch z_dvalid z_done_a z_done_b z_cuts0 z_cuts1 z_cuts2 z_cuts3 z_cuts4 z_cuts5 z_cuts6 z_cuts7] logic
 .model logic d_cosim(simulation="./tiadc_cosim.so" delay=10e-12)
 
-* CLKC
-ADLY_CLKC_A z_clkc_a p_clkc_a clkc_path
-ADLY_CLKC_B z_clkc_b p_clkc_b clkc_path
+* CLKC. A d_buffer with a slow rise and a fast fall withdraws a queued rise when CLKC falls
+* again before it arrives (a clear just after the comparator's reset), and XSPICE can bring a
+* withdrawn edge back when it rejects an analog step, which once left a comparator clocked and
+* latched for good. So each CLKC is a latch, set when CLKC delayed by its rise delay rises while
+* CLKC delayed by its fall delay is high, and cleared when the latter falls. Each delay element
+* has one delay for both edges and never withdraws an edge. The latch adds 2 ps to either.
+ACLKC_RISE_A z_clkc_a r_clkc_a clkc_rise
+ACLKC_FALL_A z_clkc_a f_clkc_a clkc_fall
+ACLKC_A f_clkc_a r_clkc_a NULL ~f_clkc_a p_clkc_a NULL clkc_latch
+ACLKC_RISE_B z_clkc_b r_clkc_b clkc_rise
+ACLKC_FALL_B z_clkc_b f_clkc_b clkc_fall
+ACLKC_B f_clkc_b r_clkc_b NULL ~f_clkc_b p_clkc_b NULL clkc_latch
+.model clkc_rise d_buffer(rise_delay={clkc_rise_delay - 2e-12} fall_delay={clkc_rise_delay - 2e-12})
+.model clkc_fall d_buffer(rise_delay={clkc_fall_delay - 2e-12} fall_delay={clkc_fall_delay - 2e-12})
+.model clkc_latch d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
 
 * DAC bits
 ADLY_DA_P0 z_da_p0 p_da_p0 dac_path

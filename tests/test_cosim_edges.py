@@ -11,15 +11,17 @@ NAMES = ["clkc_a", "clkc_b"] + [f"dout{bit}" for bit in range(8)] + ["dch", "dva
     + [f"cuts{bit}" for bit in range(8)] + ["clk"]
 
 
-def outputs(conversions, skip_start=None, wrong_channel=None, code_of=None):
+def outputs(conversions, skip_start=None, wrong_channel=None, code_of=None, stuck_clkc=None):
     """Output waveforms as a logic that takes every edge would leave them, with one fault at most."""
     end = rising_edge(conversions[-1].sample + 4 + LATENCY)
     steps = {name: [(0.0, 0)] for name in NAMES}
     cuts = 0
     for index, conversion in enumerate(conversions):
         start = falling_edge(conversion.sample)
-        if index != skip_start:
-            clkc = "clkc_a" if conversion.channel == 0 else "clkc_b"
+        clkc = "clkc_a" if conversion.channel == 0 else "clkc_b"
+        if index == stuck_clkc:
+            steps[clkc] += [(start + 1.3e-9, 1)]
+        elif index != skip_start:
             steps[clkc] += [(start + 1.3e-9, 1), (start + 13e-9, 0)]
         leaves = rising_edge(conversion.sample + 2 + LATENCY) + 0.8e-9
         code = conversion.code if conversion.offsets[2] < 0 else conversion.cut_code
@@ -67,6 +69,7 @@ def test_the_plan_puts_each_moved_decision_on_its_edge(conversions):
     start = falling_edge(first.sample)
     assert first.times[2] - start == pytest.approx(5e-9 + first.offsets[0])
     assert first.times[7] - start == pytest.approx(15e-9 + first.offsets[2])
+    assert first.times[7] > first.times[6] + 0.4e-9
     fall = [conversion for conversion in conversions if not conversion.fall_at_pin][0]
     assert fall.times[5] - falling_edge(fall.sample) == pytest.approx(10e-9 + 297e-12 + fall.offsets[1])
     assert [conversion.channel for conversion in conversions[:4]] == [0, 1, 0, 1]
@@ -83,6 +86,11 @@ def test_a_conversion_that_never_starts_is_a_missed_edge(conversions):
     rows = check(conversions, outputs(conversions, skip_start=5), NAMES, VDD)
     assert [index for index, row in enumerate(rows) if not row[1]] == [5]
     assert all(row[2] for row in rows)
+
+
+def test_a_comparator_clock_left_high_at_the_reading_edge_is_a_missed_edge(conversions):
+    rows = check(conversions, outputs(conversions, stuck_clkc=18), NAMES, VDD)
+    assert [index for index, row in enumerate(rows) if not row[2]] == [18]
 
 
 def test_a_word_under_the_wrong_channel_is_a_missed_edge(conversions):
