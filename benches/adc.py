@@ -38,10 +38,11 @@ class Timing:
         self.period = 1 / rate
         self.duty = duty
         self.fall_at = RISE_AT + duty * self.period
-        # Reset released on the third falling edge; codes read from the tenth period on, 0.6 periods
-        # after a rising edge, when DOUT has settled
+        # Reset released on the third falling edge; codes read from the eleventh period on, 0.6
+        # periods after a rising edge, when DOUT has settled. The first code read is then the
+        # model's first after its settling codes.
         self.reset_release = self.fall_at + 2 * self.period
-        self.first_read = RISE_AT + 9.6 * self.period
+        self.first_read = RISE_AT + 10.6 * self.period
         # A code is captured on the rising edge that starts its channel's next tracking phase
         # and leaves on the one after, 3 - duty periods after its sampling edge
         self.read_to_sample = (3.6 - duty) * self.period

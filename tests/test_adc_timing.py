@@ -18,6 +18,11 @@ def test_codes_are_read_three_periods_after_the_rising_edge_that_started_their_t
     assert (timing.first_read - RISE_AT) / timing.period % 1 == pytest.approx(0.6)
 
 
+def test_the_first_code_read_is_the_models_first_after_its_settling_codes():
+    timing = Timing(100e6)
+    assert timing.first_read - timing.read_to_sample == pytest.approx(79e-9)
+
+
 def test_the_deck_clock_has_the_duty_cycle(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
