@@ -231,6 +231,7 @@ module tiadc_edge_tb;
     for (int index = 0; index < TRIALS; index += 2) convert(index);
   end
 
+  // channel B starts once the trials are listed
   initial begin
     #1;
     for (int index = 1; index < TRIALS; index += 2) convert(index);
