@@ -43,17 +43,16 @@ VCLK clksrc 0 pulse({vdd} 0 2n 50p 50p {thigh - 50p} {thigh + tlow})
 RCLK clksrc gatein 50
 XGATE clkc vss vss gatein vddl vss sg13g2_nor3_2
 
-* Wire from the gate to the comparator: the routed logic's CLKC_B, the longer of the two
-* channels (5.69 fF in report_net of the routed logic). The top-level run to the comparator
-* is not drawn yet and is left out, as on the outputs.
-XCWIRE clkc vss cparasitic c=5.69f
+* Wire from the gate to the port, the routed logic's longer CLKC. The top-level run to the
+* comparator is not drawn yet and is left out, as on the outputs.
+.include $ROOT/cells/logic_loads.spice
+XCWIRE clkc vss clkc_wire
 
 * The comparator's clock pin through an ammeter, for the load that it puts on the logic
 VCLKC clkc clkc_pin 0
 XDUT inp inn clkc_pin outp outn vddc vss comparator
 
 * Output loads: the routed logic's pins and wires on the heavier channel
-.include $ROOT/cells/logic_loads.spice
 XLOAD outp outn vss comparator_load
 
 .control

@@ -36,13 +36,13 @@ VCLK clksrc 0 pulse({vdd} 0 0.5n 50p 50p 3n 10n)
 RCLK clksrc gatein 50
 XGATE clkc vss vss gatein vddl vss sg13g2_nor3_2
 
-* Wire from the gate to the comparator, as in the comparator bench
-XCWIRE clkc vss cparasitic c=5.69f
+* Wire from the gate to the port, as in the comparator bench
+.include $ROOT/cells/logic_loads.spice
+XCWIRE clkc vss clkc_wire
 
 XDUT inp inn clkc outp outn vddc vss comparator
 
 * Output loads: the routed logic's pins and wires on the heavier channel
-.include $ROOT/cells/logic_loads.spice
 XLOAD outp outn vss comparator_load
 
 .control

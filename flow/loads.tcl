@@ -2,6 +2,6 @@
 
 source [file join [file dirname [info script]] load.tcl]
 
-foreach port {OUTA_P OUTA_N OUTB_P OUTB_N CLK RST_N PHI_A PHI_B} {
+foreach port {OUTA_P OUTA_N OUTB_P OUTB_N CLK RST_N PHI_A PHI_B CLKC_A CLKC_B} {
   report_net -digits 5 $port
 }

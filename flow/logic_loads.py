@@ -13,6 +13,10 @@ from flow.timing import BUILD, FLOW_DIR, LIBERTY, RESULTS, SDC, liberty
 NETS = ["CLK", "RST_N", "PHI_A", "PHI_B", "OUTA_P", "OUTA_N", "OUTB_P", "OUTB_N"]
 COMPARATOR_NETS = {"A": ("OUTA_P", "OUTA_N"), "B": ("OUTB_P", "OUTB_N")}
 
+# Comparator clocks, driven by the logic. Only their routed wire goes into the include, because
+# the driving gate is simulated from the kit's own netlist and the comparator is the port's load.
+CLOCK_NETS = {"A": "CLKC_A", "B": "CLKC_B"}
+
 # Pin capacitance is taken at the slow Liberty corner, the largest of the kit's three
 CORNER = "slow"
 
@@ -67,11 +71,11 @@ def parse_report(text):
         elif stripped in ("Driver pins",):
             in_loads = False
         elif in_loads:
-            match = re.match(r"^(\S+) input \((\S+)\)", stripped)
+            match = re.match(r"^(\S+) (?:input \((\S+)\)|output port)", stripped)
             if not match:
                 raise ValueError(f"unreadable load pin: {stripped}")
-            current.pins.append((match.group(1), match.group(2)))
-    for name in NETS:
+            current.pins.append((match.group(1), match.group(2) or "port"))
+    for name in NETS + list(CLOCK_NETS.values()):
         net = nets.get(name)
         if net is None:
             raise ValueError(f"no report of net {name}")
@@ -79,6 +83,9 @@ def parse_report(text):
             raise ValueError(f"the report of {name} lacks its pin or wire capacitance or its load count")
         if net.loads == 0 or len(net.pins) != net.loads:
             raise ValueError(f"{name} lists {len(net.pins)} load pins of {net.loads}")
+    for name in CLOCK_NETS.values():
+        if nets[name].pins != [(name, "port")]:
+            raise ValueError(f"{name} should load its own port alone, not {nets[name].pins}")
     return nets
 
 
@@ -113,6 +120,15 @@ def include(nets):
         f"XCOUTN OUTN VSS cparasitic c={negative.total_ff:.2f}f",
         ".ends comparator_load",
     ]
+
+    # CLKC wires from each channel's gate to its port, and the longer one for a single comparator
+    lines += ["", "* Routed CLKC wires from the loop's gate to the port", ".subckt clkc_wires CLKC_A CLKC_B VSS"]
+    for name in CLOCK_NETS.values():
+        lines.append(f"XC{name} {name} VSS cparasitic c={nets[name].wire_ff:.2f}f")
+    lines.append(".ends clkc_wires")
+    longer = max(CLOCK_NETS.values(), key=lambda name: nets[name].wire_ff)
+    lines += ["", f"* The longer CLKC wire ({longer}), for a bench of one comparator", ".subckt clkc_wire CLKC VSS",
+              f"XCCLKC CLKC VSS cparasitic c={nets[longer].wire_ff:.2f}f", ".ends clkc_wire"]
     return "\n".join(lines) + "\n"
 
 

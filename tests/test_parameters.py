@@ -276,7 +276,7 @@ def test_deck_clocks_each_comparator_from_the_logic_gate(monkeypatch):
     assert ".include /kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in text
     assert "XGATEA clkc_a 0 0 cka_in vdd 0 sg13g2_nor3_2" in text
     assert "XGATEB clkc_b 0 0 ckb_in vdd 0 sg13g2_nor3_2" in text
-    assert "XCWIREA clkc_a 0 cparasitic c=4.34f" in text and "XCWIREB clkc_b 0 cparasitic c=5.69f" in text
+    assert "XCLKCWIRES clkc_a clkc_b 0 clkc_wires" in text
     assert "XMDP" not in text
 
 
