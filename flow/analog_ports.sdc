@@ -33,11 +33,11 @@ set_load 0.0009 [get_ports {DA_N[1] DB_N[1]}]
 set_load 0.0009 [get_ports {DA_N[0] DB_N[0]}]
 
 # CLKC, the comparator's clock input
-# slow 53.34 fF  fast 59.16 fF
-set_load 0.0592 [get_ports {CLKC_A CLKC_B}]
+# slow 8.72 fF  fast 9.52 fF
+set_load 0.0095 [get_ports {CLKC_A CLKC_B}]
 
 # Comparator outputs into the routed load at ss, 1.08 V, 125 C, against the slow Liberty's buffers at zero input transition
-# OUTN (48.13 fF): rise 61 ps, fall 49 ps
-# OUTP (54.39 fF): rise 66 ps, fall 54 ps
-# Largest ratio to the comparator's transitions: sg13g2_buf_1 5.34, sg13g2_buf_2 2.85, sg13g2_buf_4 1.67, sg13g2_buf_8 1.08, sg13g2_buf_16 1.58
+# OUTN (43.51 fF): rise 58 ps, fall 46 ps
+# OUTP (52.34 fF): rise 65 ps, fall 51 ps
+# Largest ratio to the comparator's transitions: sg13g2_buf_1 5.34, sg13g2_buf_2 2.86, sg13g2_buf_4 1.69, sg13g2_buf_8 1.10, sg13g2_buf_16 1.59
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports {OUTA_P OUTA_N OUTB_P OUTB_N}]

@@ -501,3 +501,17 @@ def test_clock_net_with_a_logic_load_fails():
     text = loads_report().replace(" CLKC_B output port pin 0.05920", " stray/A input (sg13g2_inv_1) 0.00200")
     with pytest.raises(ValueError, match="CLKC_B"):
         parse_report(text)
+
+
+def test_path_shorter_than_the_cosim_offset_takes_the_floor_and_says_so():
+    # CLKC falls 20 ps after the comparator output: the element takes the 3 ps floor, 18 ps late
+    quick = ((0.07, 0.10), (0.40, 0.45), 0.20, 0.25, 0.42, 0.95)
+    text = table("fast", path_delays(parse_sta(sta_text(quick, quick))))
+    assert "clkc_fall_delay=3e-12" in text
+    assert "takes 3 ps\n* and the co-simulated edge comes 18 ps late" in text
+
+
+def test_negative_path_fails():
+    backwards = ((0.03, 0.05), (0.40, 0.45), 0.20, 0.25, 0.42, 0.95)
+    with pytest.raises(ValueError):
+        table("fast", path_delays(parse_sta(sta_text(backwards, backwards))))
