@@ -10,10 +10,27 @@ from pathlib import Path
 from flow.timing import LOGS, RESULTS, SDC, liberty, run_sta, settling_window
 
 # An MSB step of the DAC settles to a quarter LSB 0.23 ns after the logic's edge at ff and
-# 85 C, and the comparator resets in 0.07 ns at fast_hot. The window must hold the first
-# less the second.
+# 85 C. The comparator's reset and the way of its clock into the core add to the window,
+# from the run of the comparator that flow/analog_ports.sdc records.
 DAC_SETTLING_NS = 0.23
-COMPARATOR_RESET_NS = 0.07
+ANALOG_PORTS = SDC.parent / "analog_ports.sdc"
+COMPARATOR_TIMES = ("comparator_reset_ns", "comparator_clock_delay_ns")
+
+
+def comparator_times(text):
+    """The comparator's reset and clock delay in ns, as the generated SDC include sets them."""
+    times = {}
+    for name in COMPARATOR_TIMES:
+        found = re.findall(rf"^set {name} (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{name} is set {len(found)} times in the analog ports' SDC")
+        try:
+            times[name] = float(found[0])
+        except ValueError:
+            raise ValueError(f"unreadable {name}: {found[0]}") from None
+        if not 0 < times[name] < 1:
+            raise ValueError(f"{name} of {times[name]} ns is out of range")
+    return times
 
 
 def last_count(pattern, text, what):
@@ -67,7 +84,10 @@ def main():
     print(f"route_violations = {violations}")
     print(f"logic_power_uw = {power:.2f}")
     print(f"settling_window_ns = {window:.4f}")
-    print(f"settling_margin_ns = {window + COMPARATOR_RESET_NS - DAC_SETTLING_NS:.4f}")
+    times = comparator_times(ANALOG_PORTS.read_text())
+    print(f"comparator_reset_ns = {times['comparator_reset_ns']:.4f}")
+    print(f"comparator_clock_delay_ns = {times['comparator_clock_delay_ns']:.4f}")
+    print(f"settling_margin_ns = {window + sum(times.values()) - DAC_SETTLING_NS:.4f}")
 
     # The record that the SDC's bounds from the ready clocks to CLK assume, and those bounds at
     # the slow corner, where the CLK tree is slowest

@@ -23,6 +23,9 @@ COMPARATOR_PORTS = ["OUTA_P", "OUTA_N", "OUTB_P", "OUTB_N"]
 # The driving cell matches the comparator at the slow Liberty's conditions. STA drives the
 # port through the cell from an ideal edge, so its tables are read at zero input transition.
 DRIVER_CORNER = "slow"
+
+# The DAC's settling window is shortest at the fast Liberty's conditions
+WINDOW_CORNER = "fast"
 DRIVER_INPUT_TRANSITION_NS = 0.0
 DRIVER_FAMILY = re.compile(r"^sg13g2_buf_\d+$")
 
@@ -203,6 +206,8 @@ class Run:
     charges: dict
     # output -> (rise, fall) transition in s
     edges: dict
+    # output -> (CLKC pin to core clock on the rise, CLKC pin to the output's fall), in s
+    clocks: dict
 
     def capacitance(self, name):
         rise, fall = self.charges[name]
@@ -216,14 +221,14 @@ FAILED = re.compile(r"^\s*error\b|timestep too small|aborted", re.I)
 
 
 def parse_run(text, vdd):
-    charges, edges = {}, {}
+    charges, edges, clocks = {}, {}, {}
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
         if FAILED.search(line):
             raise ValueError(f"ngspice: {line.strip()}")
-        if fields[0] in ("charge", "edge"):
+        if fields[0] in ("charge", "edge", "clock"):
             expected = 4 if fields[0] == "charge" else 6
             if len(fields) != expected:
                 raise ValueError(f"unreadable line: {line.strip()}")
@@ -231,11 +236,16 @@ def parse_run(text, vdd):
                 values = [float(value) for value in fields[2:]]
             except ValueError:
                 raise ValueError(f"unreadable line: {line.strip()}") from None
-            target = charges if fields[0] == "charge" else edges
+            target = {"charge": charges, "edge": edges, "clock": clocks}[fields[0]]
             if fields[1] in target:
                 raise ValueError(f"{fields[1]} printed twice")
             if fields[0] == "charge":
                 charges[fields[1]] = tuple(values)
+            elif fields[0] == "clock":
+                pin_rise, core_rise, pin_fall, output_fall = values
+                if min(values) < 0 or core_rise <= pin_rise or output_fall <= pin_fall:
+                    raise ValueError(f"the clock of {fields[1]}'s cycle did not reach the core or reset it: {line.strip()}")
+                clocks[fields[1]] = (core_rise - pin_rise, output_fall - pin_fall)
             else:
                 rise_low, rise_high, fall_high, fall_low = values
                 if min(values) < 0 or rise_high <= rise_low or fall_low <= fall_high:
@@ -243,9 +253,10 @@ def parse_run(text, vdd):
                 edges[fields[1]] = (rise_high - rise_low, fall_low - fall_high)
     missing = [name for name in INPUTS + ["clkc"] if name not in charges]
     missing += [name for name in OUTPUTS if name not in edges]
+    missing += [f"{name} clock" for name in OUTPUTS if name not in clocks]
     if missing:
         raise ValueError(f"the run printed nothing for {', '.join(missing)}")
-    return Run(vdd, charges, edges)
+    return Run(vdd, charges, edges, clocks)
 
 
 def run_corner(corner, folder, low, high):
@@ -295,6 +306,18 @@ def include(runs, driver, scores, edges, loads_pf):
     lines.append("# Largest ratio to the comparator's transitions: "
                  + ", ".join(f"{cell} {math.exp(score):.2f}" for cell, score in scores.items()))
     lines.append(f"set_driving_cell -lib_cell {driver} -pin X [get_ports {{{' '.join(COMPARATOR_PORTS)}}}]")
+
+    # The settling window's minimum delay counts the comparator's own time on both sides of it
+    setting = CORNERS[WINDOW_CORNER]
+    core, reset = (min(run_clocks[index] for run_clocks in runs[WINDOW_CORNER].clocks.values()) for index in (0, 1))
+    # Rounded down to 10 ps, so that the few femtofarads by which a reroute moves the comparator's
+    # load leave the SDC, and so the route, as they are
+    core_ns, reset_ns = (math.floor(value * 1e11) / 100 for value in (core, reset))
+    lines += ["", f"# Comparator at {setting.process}, {setting.vdd} V, {setting.temp} C, the shorter of both outputs:"
+                  " CLKC at the pin to the core's", "# clock rising, and to the decided output falling, at half VDD,"
+                  f" rounded down to 10 ps ({core * 1e12:.1f} and {reset * 1e12:.1f} ps)",
+              f"set comparator_clock_delay_ns {core_ns:.2f}",
+              f"set comparator_reset_ns {reset_ns:.2f}"]
     return "\n".join(lines) + "\n"
 
 

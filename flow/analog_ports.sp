@@ -47,7 +47,7 @@ XLOAD outp outn 0 comparator_load
 
 .control
 save i(vdp6) i(vdp5) i(vdp4) i(vdp3) i(vdp2) i(vdp1) i(vdp0)
-+ i(vdn6) i(vdn5) i(vdn4) i(vdn3) i(vdn2) i(vdn1) i(vdn0) i(vclkc) v(outp) v(outn)
++ i(vdn6) i(vdn5) i(vdn4) i(vdn3) i(vdn2) i(vdn1) i(vdn0) i(vclkc) v(outp) v(outn) v(clkc) v(xcmp.clkcore)
 tran 2p 30n
 
 * Charge into each input over its rising and falling edge, each window 1 ns long
@@ -81,6 +81,24 @@ foreach output outn outp
   meas tran fall_high when v($output)=$&high fall=1 from=$&fall_at
   meas tran fall_low when v($output)=$&low fall=1 from=$&fall_at
   echo "edge $output $&rise_low $&rise_high $&fall_high $&fall_low"
+  let rise_at = rise_at + 4e-9
+end
+
+* Half-VDD times of the clock's way into the core and of the outputs' reset, in the same cycles:
+* CLKC rising at the pin, the core clock rising, CLKC falling at the pin, the output falling
+let half = vdd/2
+let rise_at = 5e-9
+foreach output outn outp
+  let fall_at = rise_at + 2e-9
+  let pin_rise = -1
+  let core_rise = -1
+  let pin_fall = -1
+  let output_fall = -1
+  meas tran pin_rise when v(clkc)=$&half rise=1 from=$&rise_at
+  meas tran core_rise when v(xcmp.clkcore)=$&half rise=1 from=$&rise_at
+  meas tran pin_fall when v(clkc)=$&half fall=1 from=$&fall_at
+  meas tran output_fall when v($output)=$&half fall=1 from=$&fall_at
+  echo "clock $output $&pin_rise $&core_rise $&pin_fall $&output_fall"
   let rise_at = rise_at + 4e-9
 end
 .endc

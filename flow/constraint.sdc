@@ -65,7 +65,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   # CLKC falls on either comparator output straight away, so its fall never
   # waits for the delay line. Its rise always waits for it, so the settling window is
   # timed through the delay line.
-  set settle_outputs [get_pins -of_objects [get_cells -filter "ref_name =~ sg13g2_dlygate4sd*" *] -filter "direction == output"]
+  set settle_outputs [get_pins -of_objects [get_cells -filter "name =~ *clock_gate.stage*.delay_cell" *] -filter "direction == output"]
 
   foreach {channel dac} {a A b B} {
     set clock ready_$channel
@@ -85,11 +85,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_false_path -fall_through $settle_outputs -fall_to $clkc
     set_max_delay 1.2 -fall_from $decisions -rise_to $clkc
 
-    # The DAC settles 0.23 ns after its bit rises at fast_hot and the
-    # comparator resets in 0.07 ns, and we allow the bit to rise up to 0.17 ns
-    # after CLKC falls at the fast corner. flow.settling_margin_ns checks the
+    # The DAC settles 0.23 ns after its bit rises at fast_hot, and we allow
+    # the bit to rise up to 0.17 ns after CLKC falls at the fast corner. The
+    # comparator's outputs fall some time after CLKC, and its core clock rises
+    # some time after CLKC, and both come off the window (a run of the
+    # comparator, in analog_ports.sdc). flow.settling_margin_ns checks the
     # routed window itself.
-    set_min_delay 0.33 -fall_from $decisions -rise_through $settle_outputs -rise_to $clkc
+    set settle_min_ns [expr {0.23 + 0.17 - $comparator_reset_ns - $comparator_clock_delay_ns}]
+    set_min_delay $settle_min_ns -fall_from $decisions -rise_through $settle_outputs -rise_to $clkc
 
     # DONE rises on a decision and falls only through the clear, so its fall
     # never starts on a ready edge

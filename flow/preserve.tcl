@@ -3,7 +3,7 @@
 # add to every decision. The comparator outputs and the pointer's clock carry
 # more loads than the kit's fanout limit of 8, within the drive of their
 # sources.
-set loop_cells [get_cells -filter "ref_name =~ sg13g2_dlygate4sd* || name =~ *clock_gate.loop_*" *]
+set loop_cells [get_cells -filter "name =~ *clock_gate.stage*.delay_cell || name =~ *clock_gate.loop_*" *]
 set_dont_touch $loop_cells
 set_dont_touch [get_nets -of_objects [get_pins -of_objects $loop_cells]]
 

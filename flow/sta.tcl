@@ -12,7 +12,7 @@ report_checks -path_delay min_max -group_path_count 3 -format end
 puts "reading_edge $reading_edge_last_decision_ns $reading_edge_seventh_decision_ns $clk_latency_ns $port_delay_ns $last_bit_bound_ns $upper_bits_bound_ns"
 
 # CLKC's rise through the delay line, early, for the settling window
-set settle [get_pins -of_objects [get_cells -filter "ref_name =~ sg13g2_dlygate4sd*" *] -filter "direction == output"]
+set settle [get_pins -of_objects [get_cells -filter "name =~ *clock_gate.stage*.delay_cell" *] -filter "direction == output"]
 foreach port {CLKC_A CLKC_B} {
   puts "settle_rise $port"
   report_checks -path_delay min -through $settle -rise_to [get_ports $port] -format end -digits 4

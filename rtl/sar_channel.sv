@@ -136,11 +136,20 @@ module sar_clock_gate #(
     .Y(tap[0])
   );
 
+  // The comparator's reset and clock input count towards the DAC's window,
+  // so the first stage is a plain buffer and only the others are delay cells.
   for (genvar i = 0; i < SETTLE_STAGES; i++) begin : stage
-    (* keep *) sg13g2_dlygate4sd1_1 delay_cell (
-      .A(tap[i]),
-      .X(tap[i + 1])
-    );
+    if (i == 0) begin : first
+      (* keep *) sg13g2_buf_1 delay_cell (
+        .A(tap[i]),
+        .X(tap[i + 1])
+      );
+    end else begin : later
+      (* keep *) sg13g2_dlygate4sd1_1 delay_cell (
+        .A(tap[i]),
+        .X(tap[i + 1])
+      );
+    end
   end
 
   (* keep *) sg13g2_and2_1 loop_start (

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches.adc import comparator_decisions, decision_times, last_decision_ns, rise_times
-from benches.flow import route_violations, total_power
+from benches.flow import comparator_times, route_violations, total_power
 from flow.analog_ports import comparator_loads, lookup, parse_run, pick_driver, slew_thresholds, transition_table
 from flow.analog_ports import include as ports_include
 from flow.delay_tables import table
@@ -321,7 +321,9 @@ def test_wrong_sign_of_charge_fails():
 
 @pytest.mark.parametrize("change", [("charge dn3 ", "charged dn3 "), ("edge outp 9.81555E-09", "edge outp -1"),
                                     ("charge clkc -3.69794E-14", "charge clkc nan-ish"),
-                                    ("Note: No compatibility", "Error: no such vector")])
+                                    ("Note: No compatibility", "Error: no such vector"),
+                                    ("clock outn 5.05E-09 5.1127E-09", "clock outn 5.05E-09 4.1127E-09"),
+                                    ("clock outp 9.05E-09", "clock outp -1")])
 def test_ports_run_missing_or_garbled_fails(change):
     text = (CASES / "analog_ports_run.log").read_text().replace(*change)
     with pytest.raises(ValueError):
@@ -341,6 +343,20 @@ def test_ports_include_takes_the_larger_corner():
     assert "set_load 0.0227 [get_ports {DA_N[6] DB_N[6]}]" in text
     assert "set_load 0.0199 [get_ports {DA_P[6] DB_P[6]}]" in text
     assert "set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {OUTA_P OUTA_N OUTB_P OUTB_N}]" in text
+    # The fast corner's times rounded down to 10 ps: the core clock 62.7 ps after the pin, reset 120.4 ps
+    assert "set comparator_clock_delay_ns 0.06" in text
+    assert "set comparator_reset_ns 0.12" in text
+    fast.clocks["outp"] = (0.0627e-9, 0.1090e-9)
+    slow.clocks["outp"] = (0.0100e-9, 0.0500e-9)
+    text = ports_include({"slow": slow, "fast": fast}, "sg13g2_buf_1", {"sg13g2_buf_1": 0.62}, edges,
+                         {"outp": 0.05625, "outn": 0.04845})
+    assert "set comparator_reset_ns 0.10" in text and "set comparator_clock_delay_ns 0.06" in text
+
+
+def test_clock_times_of_a_run():
+    run = ports_run()
+    assert run.clocks["outn"][0] == pytest.approx(0.0627e-9, rel=1e-3)
+    assert run.clocks["outn"][1] == pytest.approx(0.12036e-9, rel=1e-3)
 
 
 # Decisions of the whole-circuit run
@@ -515,3 +531,24 @@ def test_negative_path_fails():
     backwards = ((0.03, 0.05), (0.40, 0.45), 0.20, 0.25, 0.42, 0.95)
     with pytest.raises(ValueError):
         table("fast", path_delays(parse_sta(sta_text(backwards, backwards))))
+
+
+# Comparator times from the analog ports' SDC include
+
+PORTS_TAIL = "set comparator_clock_delay_ns 0.0627\nset comparator_reset_ns 0.1204\n"
+
+
+def test_comparator_times_read_both():
+    times = comparator_times("# header\n" + PORTS_TAIL)
+    assert times == {"comparator_reset_ns": pytest.approx(0.1204), "comparator_clock_delay_ns": pytest.approx(0.0627)}
+
+
+@pytest.mark.parametrize("text", [
+    "set comparator_clock_delay_ns 0.0627\n",
+    PORTS_TAIL + "set comparator_reset_ns 0.2\n",
+    PORTS_TAIL.replace("0.1204", "0.12x"),
+    PORTS_TAIL.replace("0.1204", "120.4"),
+])
+def test_comparator_times_missing_twice_garbled_or_in_ps_fail(text):
+    with pytest.raises(ValueError):
+        comparator_times(text)
