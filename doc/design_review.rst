@@ -127,3 +127,28 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - serious
      - A minimum delay of 0.3 ns from the falling CLK to CLKC's rise at the fast Liberty corner, 0.51 ns routed. The co-simulation delays the falling CLK into the logic by the routed start path's excess over CLKC's settling rise.
      - ``flow`` bench's hold slack at the fast corner; ``adc`` bench's conversion_time at every corner; ``tests/test_model_run.py`` shows that a late select no longer changes a code.
+   * - U1
+     - Each comparator output clocks eight DAC-bit flops and feeds three loop gates, 31 fF of pins in the slow Liberty before any wire, while the comparator decks loaded it with 4.5 fF, the whole-circuit runs passed it to a bridge with no load, and STA drove it from a buf_4. With that load the whole converter at slow_hot cut every conversion.
+     - serious
+     - ``flow/logic_loads.py`` writes the routed logic's pin and wire capacitance on every net it takes from the analog core into ``cells/logic_loads.spice``, which the co-simulated logic, the block runs, the comparator decks and the sampler decks instance. The comparator has an output stage for that load and a clock input stage that spares the logic's NOR3, and its benches drive CLKC from the kit's own nor3_2.
+     - ``[[rebuilt]]`` keeps the include equal to the routed logic. ``comparator`` (comparator_delay at slow_cold) and ``comparator_offset`` on the real load. ``adc`` at every corner: function rows, ``cut_conversions`` and ``conversion_time``.
+   * - U2
+     - The SDC bounded the paths from the ready clocks to CLK at 1.8 ns, from an eighth decision 13.8 ns after the edge, while the slowest conversion at slow_hot ended near 14.3 ns, and ``-ignore_clock_latency`` left the ready clocks' own network out.
+     - serious
+     - ``flow/reading_edge.py`` records the slowest eighth decision of an ``adc`` run at slow_hot in ``flow/reading_edge.tcl``, and the SDC bounds those paths by what it leaves before the reading edge, less the latest CLK arrival at any flop, with the ready clocks' latency in the path.
+     - ``flow`` bench's setup slack at the slow corner. The own row ``last_decision`` and the goal ``reading_edge_headroom_ns`` fail CI when a run's slowest conversion at slow_hot comes later than the record.
+   * - U4
+     - The SDC put 10 fF on each DAC bit and 25 fF on CLKC, while the MSB's pre-driver draws about 20 fF and the comparator's clock pin 30 to 59 fF as it was redesigned.
+     - moderate
+     - ``flow/analog_ports.py`` measures the charge of each cdac input and of CLKC at the slow and fast Liberty's conditions, and the comparator's output edges into the routed load, from which it picks the kit buffer that STA puts on the comparator outputs. It also gives the comparator's reset and clock delay that count towards the DAC's window. All of it goes into ``flow/analog_ports.sdc``.
+     - ``[[rebuilt]]`` keeps ``flow/analog_ports.sdc`` equal to the runs. ``flow`` bench: slack at both corners and ``fast_settling_margin``.
+   * - U11
+     - With a 55 % clock at slow_hot a CLK edge 40 ps after a comparator decision never reached the co-simulated logic, which then neither read nor cleared that channel (SINAD 8.6 dB).
+     - serious
+     - d_cosim cut the analog step short after an input that changed its outputs and dropped the input queued 1.8 ps behind it. Every logic input now posts an analog breakpoint, so each step ends on one input event. CLKC's delay became a latch of two delay elements, because a withdrawn CLKC rise came back after a rejected step (``doc/failures.md``).
+     - ``cosim_edges`` bench: decisions 0 to 50 ps before and after every CLK edge at both delay tables, own row ``cosim_missed_edges`` at zero, and the fault ``cosim_no_input_marks``. The 55 % run at slow_hot, outside CI (``sweeps/duty.toml``).
+   * - P1
+     - The last bit selected between two corrected words in front of eight DOUT flops, and DONE between four cut counts in front of eight CUTS flops, so a last decision on the reading edge could let each flop resolve its own way and turn 0x7F or 0x80 into 0x00 or 0xFF.
+     - serious
+     - Each channel's last bit and DONE enter one CLK flop each on the reading edge, the upper bits one shared set, and DOUT and CUTS are formed from them on the next edge, one period later.
+     - ``logic`` bench: ``tb/tiadc_edge_tb.sv`` puts the eighth decision within 2 ps of the edge and forces both flops each way (own row ``reading_edge_error``, at most 1 LSB), and a check of the routed netlist that each of the four nets reaches exactly one CLK flop (own row ``reading_edge_flops``).

@@ -82,6 +82,12 @@ BIAS_RESISTANCE = 1e5
 BISECTION_STEPS = 9
 BISECTION_RANGE = 8 * LSB
 
+# Every decision after the first is made 0.12 to 0.24 V above the first's common mode, because
+# each DAC step lifts one top plate, and the NMOS pair decides faster there. One more run per
+# channel, 0.2 V up at 4 mV past the offset, gives the model the decision time at that level.
+CM_RAISE = 0.2
+RAISED_OVERDRIVE = 4e-3
+
 # Decision time is fitted against log overdrive over the bisection's decided runs in this range
 FIT_LOW = 0.25e-3
 FIT_HIGH = 16e-3
@@ -395,6 +401,33 @@ def control(vdd):
         "end",
     ]
 
+    # Decision at the raised common mode, past each channel's offset from the bisection
+    lines += ["", "* Decision at a raised common mode"]
+    for channel in CHANNELS:
+        upper = channel.upper()
+        lines += [
+            f"let bias_p = cm_{channel} + {CM_RAISE:g} + ((lower_{channel} + upper_{channel})/2 + {RAISED_OVERDRIVE:g})/2",
+            f"let bias_n = cm_{channel} + {CM_RAISE:g} - ((lower_{channel} + upper_{channel})/2 + {RAISED_OVERDRIVE:g})/2",
+            f"alter VBIAS{upper}P = $&bias_p",
+            f"alter VBIAS{upper}N = $&bias_n",
+        ]
+    lines.append(f"tran {COMPARATOR_STEP:.6e} {COMPARATOR_STOP:.6e}")
+    for channel in CHANNELS:
+        names = [f"r_{channel}_{what}" for what in ("clkc_rise", "p_rise", "n_rise")]
+        lines += [f"let {name} = -1" for name in names]
+        lines += [
+            f"meas tran rtop_{channel}_p find v({top(channel, 'p')}) at={CLKC_AT - 20e-12:.6e}",
+            f"meas tran rtop_{channel}_n find v({top(channel, 'n')}) at={CLKC_AT - 20e-12:.6e}",
+            f"meas tran rfinal_{channel}_p find v(out_{channel}_p) at={DECIDE_BY:.6e}",
+            f"meas tran rfinal_{channel}_n find v(out_{channel}_n) at={DECIDE_BY:.6e}",
+            f"meas tran r_{channel}_clkc_rise when v(clkc_{channel})={half} rise=1",
+            f"meas tran r_{channel}_p_rise when v(out_{channel}_p)={half} rise=1",
+            f"meas tran r_{channel}_n_rise when v(out_{channel}_n)={half} rise=1",
+            echo(f"raised {channel}", f"rtop_{channel}_p", f"rtop_{channel}_n", f"rfinal_{channel}_p",
+                 f"rfinal_{channel}_n", *names),
+        ]
+    lines.append("setplot const")
+
     # Noise: kT/C of each channel's top plates, with CLKC low, then the comparators' input-referred
     # density, with CLKC high, the latch clamps in and the top plates tied to their bias
     lines += ["", "* kT/C of the top plates", "setplot const", "save all"] + alter_clkc(vdd, vdd)
@@ -433,13 +466,13 @@ def spiceinit():
 
 
 # Fields after the tag of each "@" line that the session prints
-RECORD_FIELDS = {"select": 3, "held": 4, "sweep": 5, "dac": 5, "bisect": 14, "done": 0}
+RECORD_FIELDS = {"select": 3, "held": 4, "sweep": 5, "dac": 5, "bisect": 14, "raised": 8, "done": 0}
 
 
 def parse_records(text):
     """The session's "@" lines as {tag: {key: values}}, keyed by their leading words."""
     records = {tag: {} for tag in RECORD_FIELDS}
-    key_words = {"select": 2, "held": 2, "sweep": 4, "dac": 3, "bisect": 1, "done": 0}
+    key_words = {"select": 2, "held": 2, "sweep": 4, "dac": 3, "bisect": 1, "raised": 1, "done": 0}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields or fields[0] != "@":
@@ -631,6 +664,26 @@ def read_spectrum(path):
     return table[:, 0], table[:, 1]
 
 
+def raised_decision(row, offset, tau, first_cm, vdd):
+    """Decision time at 1 mV at the raised common mode, referred from the run's own overdrive
+    with the bisection's slope, and the common mode's rise over the first decision's."""
+    top_p, top_n, final_p, final_n, clkc_rise, p_rise, n_rise = row
+    overdrive = top_p - top_n - offset
+    winner = "p" if final_p > vdd / 2 else "n" if final_n > vdd / 2 else None
+    if winner is None or (final_p > vdd / 2 and final_n > vdd / 2):
+        raise ValueError("the run at the raised common mode gave no single decision")
+    if (winner == "p") != (overdrive > 0):
+        raise ValueError(f"the run at the raised common mode decided against its {overdrive * 1e3:.2f} mV")
+    rise = p_rise if winner == "p" else n_rise
+    if not 0 < clkc_rise < rise:
+        raise ValueError("the run at the raised common mode has no clean decision")
+    decision = rise - clkc_rise + tau * math.log(abs(overdrive) / 1e-3)
+    cm_raise = (top_p + top_n) / 2 - first_cm
+    if not 0.5 * CM_RAISE < cm_raise < 1.5 * CM_RAISE:
+        raise ValueError(f"the raised common mode sits {cm_raise * 1e3:.0f} mV above the first decision's")
+    return decision, cm_raise
+
+
 def comparator_figures(rows, vdd):
     """Offset, decision time at 1 mV, its fall per e-fold, reset time and integration window.
 
@@ -697,6 +750,8 @@ def channel_parameters(records, workdir, channel, vdd, temperature):
 
     rows = [need(records, "bisect", (channel, step)) for step in range(BISECTION_STEPS)]
     offset, decision, tau, reset_time, window = comparator_figures(rows, vdd)
+    first_cm = sum(need(records, "held", (channel, "rise"))) / 2
+    decision_raised, cm_raise = raised_decision(need(records, "raised", (channel,)), offset, tau, first_cm, vdd)
 
     frequency, density = read_spectrum(workdir / f"ktc_{channel}.txt")
     ktc = integrated_noise(frequency, density)
@@ -718,11 +773,13 @@ def channel_parameters(records, workdir, channel, vdd, temperature):
         "decision_s": decision,
         "decision_tau_s": tau,
         "reset_s": reset_time,
+        "decision_raised_s": decision_raised,
+        "cm_raise_v": cm_raise,
         "delay_input_v": list(DELAY_INPUTS),
         "delay_s": delays,
     }
     extras = {
-        "first_cm_v": (sum(need(records, "held", (channel, "rise"))) / 2),
+        "first_cm_v": first_cm,
         "tracking_lag_ps": lag_at_cm * 1e12,
         "integration_window_ps": window * 1e12,
         "top_capacitance_ff": capacitance * 1e15,
@@ -800,6 +857,7 @@ def main():
         print(f"ktc_{channel}_uv = {entry['ktc_v_rms'] * 1e6:.2f}")
         print(f"decision_{channel}_ns = {entry['decision_s'] * 1e9:.4f}")
         print(f"decision_tau_{channel}_ns = {entry['decision_tau_s'] * 1e9:.4f}")
+        print(f"decision_raised_{channel}_ns = {entry['decision_raised_s'] * 1e9:.4f}")
         print(f"reset_{channel}_ns = {entry['reset_s'] * 1e9:.4f}")
         print(f"delay_span_{channel}_ps = {(max(entry['delay_s']) - min(entry['delay_s'])) * 1e12:.4f}")
     for name, value in figures.items():

@@ -17,7 +17,7 @@ DELAYS = ROOT / "rtl" / "logic_delays_{}.spice"
 
 CHANNELS = ("a", "b")
 SCALARS = ("instant_s", "pedestal_v", "gain", "offset_v", "noise_v_rms", "ktc_v_rms",
-           "decision_s", "decision_tau_s", "reset_s")
+           "decision_s", "decision_tau_s", "reset_s", "decision_raised_s", "cm_raise_v")
 WEIGHTS = ("weights_p_v", "weights_n_v")
 BITS = 7
 TABLE_ROWS = 64
@@ -80,8 +80,8 @@ def parameter_text(parameters):
             raise ValueError(f"channel {name}: missing {sorted(missing)}, unknown {sorted(unknown)}")
         lines.append(f"channel_{name}")
         values = {key: _number(channel[key], f"{name}.{key}") for key in SCALARS}
-        if values["gain"] <= 0 or values["decision_s"] <= 0 or values["reset_s"] <= 0:
-            raise ValueError(f"channel {name}: gain, decision_s and reset_s must be positive")
+        if min(values[key] for key in ("gain", "decision_s", "reset_s", "decision_raised_s", "cm_raise_v")) <= 0:
+            raise ValueError(f"channel {name}: gain, decision_s, reset_s, decision_raised_s and cm_raise_v must be positive")
         if values["noise_v_rms"] < 0 or values["ktc_v_rms"] < 0 or values["decision_tau_s"] < 0:
             raise ValueError(f"channel {name}: noise and decision_tau_s must not be negative")
         for key in ("instant_s", "pedestal_v", "gain"):
@@ -229,6 +229,7 @@ def ideal_parameters(vdd=1.2):
         "weights_n_v": [lsb * 2 ** bit for bit in range(BITS)],
         "offset_v": 0.0, "noise_v_rms": 0.0, "ktc_v_rms": 0.0,
         "decision_s": 0.5e-9, "decision_tau_s": 0.15e-9, "reset_s": 0.1e-9,
+        "decision_raised_s": 0.5e-9, "cm_raise_v": 0.2,
         "delay_input_v": [0.35, 0.85], "delay_s": [0.0, 0.0],
     }
     return {"vdd": vdd, "channels": {"a": dict(channel), "b": dict(channel)}}

@@ -107,6 +107,8 @@ module channel_model (
   real decision_s     = 0.5e-9;
   real decision_tau_s = 0.0;
   real reset_s        = 0.1e-9;
+  real decision_raised_s = 0.0;
+  real cm_raise_v     = 1.0;
   int  table_length   = 0;
   real delay_input_v[0:TABLE_SIZE-1];
   real delay_s[0:TABLE_SIZE-1];
@@ -185,6 +187,8 @@ module channel_model (
     expect_key(file, "decision_s", good);      ok &= good; read_value(file, "decision_s", decision_s, good); ok &= good;
     expect_key(file, "decision_tau_s", good);  ok &= good; read_value(file, "decision_tau_s", decision_tau_s, good); ok &= good;
     expect_key(file, "reset_s", good);         ok &= good; read_value(file, "reset_s", reset_s, good); ok &= good;
+    expect_key(file, "decision_raised_s", good); ok &= good; read_value(file, "decision_raised_s", decision_raised_s, good); ok &= good;
+    expect_key(file, "cm_raise_v", good);      ok &= good; read_value(file, "cm_raise_v", cm_raise_v, good); ok &= good;
     expect_key(file, "delay_table", good);     ok &= good; read_value(file, "delay_table", count, good); ok &= good;
     table_length = int'(count);
     if (!ok || table_length < 1 || table_length > TABLE_SIZE || real'(table_length) != count) begin
@@ -268,13 +272,29 @@ module channel_model (
     return value;
   endfunction
 
-  // comparator
+  // Each set bit lifts its own side's top plate by its weight, so the common
+  // mode rises by half the sum
+  function automatic real common_mode_rise();
+    real rise;
+    rise = 0.0;
+    for (int i = 0; i < 7; i++) begin
+      if (DP[i] === 1'b1) rise += weights_p_v[i] / 2.0;
+      if (DN[i] === 1'b1) rise += weights_n_v[i] / 2.0;
+    end
+    return rise;
+  endfunction
+
+  // comparator, faster as the common mode rises, up to the level the block
+  // runs measured and no further
   function automatic real decision_time(input real overdrive);
     real magnitude;
     real time_s;
+    real share;
     magnitude = overdrive < 0.0 ? -overdrive : overdrive;
     if (magnitude < 1e-9) magnitude = 1e-9;
-    time_s = decision_s - decision_tau_s * $ln(magnitude / 1e-3);
+    share = common_mode_rise() / cm_raise_v;
+    if (share > 1.0) share = 1.0;
+    time_s = decision_s + (decision_raised_s - decision_s) * share - decision_tau_s * $ln(magnitude / 1e-3);
     if (time_s < decision_s / 3.0) time_s = decision_s / 3.0;
     return time_s;
   endfunction

@@ -132,7 +132,7 @@ def test_noise_is_seeded(tmp_path):
 
 
 def test_slow_comparator_cuts_conversions(tmp_path):
-    record = run(tmp_path, parameters(a__decision_s=2.5e-9, a__decision_tau_s=0.0))
+    record = run(tmp_path, parameters(a__decision_s=2.5e-9, a__decision_raised_s=2.5e-9, a__decision_tau_s=0.0))
     assert record.cuts > 60
     # The same few decisions fit in every conversion, so every A code ends in the same fill,
     # a one and then zeros (1000 where four decisions fit)
@@ -244,3 +244,12 @@ def test_logic_delays_of_both_corners_are_read():
 def test_table_without_a_path_fails():
     with pytest.raises(ValueError):
         logic_delays("slow", CASES / "logic_delays_no_clkc.spice")
+
+
+def test_raised_common_mode_speeds_the_later_decisions(tmp_path):
+    # 1.5 ns a decision cuts every conversion of channel A; at 0.5 ns once the first step has
+    # lifted the common mode, none is cut
+    slow = run(tmp_path / "slow", parameters(a__decision_s=1.5e-9, a__decision_raised_s=1.5e-9, a__decision_tau_s=0.0))
+    fast = run(tmp_path / "fast", parameters(a__decision_s=1.5e-9, a__decision_raised_s=0.5e-9, a__decision_tau_s=0.0))
+    assert slow.cuts > 60
+    assert fast.cuts == 0

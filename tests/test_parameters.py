@@ -284,3 +284,26 @@ def test_deck_needs_the_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KeyError):
         p.deck(1.08, 1.0, 0.0, "header.spice", "cells.spice")
+
+
+# Decision at the raised common mode
+
+def raised_row(top_p=0.7625, top_n=0.7585, final_p=1.08, final_n=0.0, clkc_rise=0.4e-9, p_rise=1.2e-9, n_rise=-1):
+    return [top_p, top_n, final_p, final_n, clkc_rise, p_rise, n_rise]
+
+
+def test_raised_decision_refers_to_one_millivolt():
+    # 4 mV past a 0 offset, 0.8 ns, 60 ps an e-fold: 0.8 + 0.06 ln 4 at 1 mV; the plates sit 0.2 V up
+    decision, raise_v = p.raised_decision(raised_row(), 0.0, 60e-12, 0.5605, 1.08)
+    assert decision == pytest.approx(0.8e-9 + 60e-12 * math.log(4), rel=1e-6)
+    assert raise_v == pytest.approx(0.2, abs=1e-6)
+    # An offset of 2 mV leaves 2 mV of overdrive
+    decision, _ = p.raised_decision(raised_row(), 2e-3, 60e-12, 0.5605, 1.08)
+    assert decision == pytest.approx(0.8e-9 + 60e-12 * math.log(2), rel=1e-6)
+
+
+@pytest.mark.parametrize("row", [raised_row(final_p=0.0), raised_row(final_n=1.08), raised_row(top_p=0.7545),
+                                 raised_row(p_rise=-1), raised_row(top_p=0.6025, top_n=0.5985)])
+def test_raised_decision_without_a_clean_decision_or_level_fails(row):
+    with pytest.raises(ValueError):
+        p.raised_decision(row, 0.0, 60e-12, 0.5605, 1.08)

@@ -117,9 +117,13 @@ The `tester` bench runs the model with typical parameters from its own block run
 
 ## The logic and its flow
 
-The SAR loop is asynchronous. A comparator output clocks its DAC-bit flops directly, a NOR3 of both outputs drops CLKC one gate after a decision, and CLKC rises again once both outputs are low and a two-stage delay line, fed by its own NOR2, has passed the DAC's settling window. The pointer is a one-hot token clocked by its own OR2. These few gates are the kit's cells placed by hand in the RTL and kept by the flow, because synthesis and repair otherwise put the pointer's fanout into every decision. A conversion starts on the falling CLK that samples the channel, through a flop that copies the tracking flop, so the select's later fall no longer takes time from the conversion.
+The SAR loop is asynchronous. A comparator output clocks its DAC-bit flops directly, a NOR3 of both outputs drops CLKC one gate after a decision, and CLKC rises again once both outputs are low and a two-stage delay line (a buf_1 and a delay cell), fed by its own NOR2, has passed the DAC's settling window. The pointer is a one-hot token clocked by its own OR2. These few gates are the kit's cells placed by hand in the RTL and kept by the flow, because synthesis and repair otherwise put the pointer's fanout into every decision. A conversion starts on the falling CLK that samples the channel, through a flop that copies the tracking flop, so the select's later fall no longer takes time from the conversion.
 
-`flow/` runs the kit's stock ORFS flow on `tiadc_logic` with the slow and fast Liberty corners, a 5 % derate and CLK at 10 ns, with the comparator-ready loop as a 1.5 ns clock. The SDC gives the settling path its minimum delay at the fast corner, and the path from the falling CLK to the first CLKC rise a minimum of 0.3 ns there, so that the first decision comes after the switch has opened. `flow/delay_tables.py` then writes the co-simulation's delay tables from STA of the routed logic, and a `[[rebuilt]]` entry keeps the committed tables in `rtl/` equal to them.
+The code is captured on the rising CLK that starts its channel's next tracking phase. The last bit and DONE of each channel enter exactly one flop each on that edge, the upper bits a set of flops shared by both channels, and DOUT and CUTS are formed from those flops on the next rising CLK. A decision that lands on the capturing edge can therefore cost one LSB or a counted cut, but never a word whose bits resolved different ways.
+
+The comparator's outputs and the clock gate's outputs carry the routed logic's pins and wires in every run. `flow/logic_loads.py` reads them from the routed logic (the slow Liberty's pin capacitance plus the routed wire) into `cells/logic_loads.spice`, which the co-simulated logic, the block runs and the comparator and sampler decks instance. The other way round, `flow/analog_ports.py` runs the cdac and the comparator in ngspice at the slow and fast Liberty's conditions and writes `flow/analog_ports.sdc`: the input capacitance of each DAC bit and of CLKC, the kit buffer whose edges match the comparator's output stage (buf_8), and the comparator's reset and clock-input delay, which count towards the DAC's settling window. Both files are generated and kept equal to their runs by `[[rebuilt]]` entries.
+
+`flow/` runs the kit's stock ORFS flow on `tiadc_logic` with the slow and fast Liberty corners, a 5 % derate and CLK at 10 ns, with the comparator-ready loop as a 1.5 ns clock. The SDC gives the settling path its minimum delay at the fast corner, and the path from the falling CLK to the first CLKC rise a minimum of 0.3 ns there, so that the first decision comes after the switch has opened. The paths from the ready clocks to CLK are bounded by what the slowest conversion recorded at slow_hot (`flow/reading_edge.tcl`, written by `flow/reading_edge.py` from an `adc` run) leaves before the reading edge, less the latest CLK arrival at any flop. The `adc` bench at slow_hot fails the own row `last_decision` against that record when a conversion comes later. `flow/delay_tables.py` then writes the co-simulation's delay tables from STA of the routed logic, and a `[[rebuilt]]` entry keeps the committed tables in `rtl/` equal to them.
 
 ## Device stress
 
@@ -166,7 +170,7 @@ The channels' extracted capacitances below come from `make symmetry`, which extr
 | DCH | out | channel of the code on DOUT (0 for A) |
 | DVALID | out | DOUT holds a converted code |
 
-A code leaves on the rising CLK 15 ns after its sampling edge. Code 128 is the middle of the range, and one LSB is 3.9 mV differential at the nominal full scale. In TEST mode DOUT and DOUT_B update together on channel B's edge, so each A code is paired with the B sample taken 10 ns after it. `doc/datasheet.md` gives the characteristics over corners and mismatch.
+A code is captured on the rising CLK 15 ns after its sampling edge, where its channel starts tracking again, and leaves on the next rising CLK, 25 ns after the sampling edge. Code 128 is the middle of the range, and one LSB is 3.9 mV differential at the nominal full scale. In TEST mode DOUT and DOUT_B update together on channel B's edge, so each A code is paired with the B sample taken 10 ns after it. `doc/datasheet.md` gives the characteristics over corners and mismatch.
 
 ## Running it
 

@@ -6,7 +6,7 @@ Each channel tracks for one 5 ns high phase and converts in the 15 ns that follo
 
 ## Operation
 
-A channel's conversion starts on the falling CLK that samples it and must end before its next tracking phase, 15 ns later. On every rising CLK the channel whose select is high starts tracking, and the code it converted since its previous sampling edge leaves on DOUT, offset corrected, with DCH naming the channel. A code therefore leaves on the rising CLK 15 ns after its sampling edge. Code 128 is the middle of the range. The DAC was sized for 1.0 V full scale (3.906 mV an LSB), but it holds about 0.48 of the top plate once the extracted switch loads it, so the full scale is 0.97 to 0.99 V over the corners.
+A channel's conversion starts on the falling CLK that samples it and must end before its next tracking phase, 15 ns later. On every rising CLK the channel whose select is high starts tracking, and the code it converted since its previous sampling edge is captured. It leaves on DOUT on the next rising CLK, offset corrected, with DCH naming the channel, so a code leaves 25 ns after its sampling edge. The last bit and the end of the conversion each enter exactly one flop on the capturing edge, so a decision that lands on that edge costs at most one LSB or a counted cut, never a corrupt word. Code 128 is the middle of the range. The DAC was sized for 1.0 V full scale (3.906 mV an LSB), but it holds about 0.48 of the top plate once the extracted switch loads it, so the full scale is 0.97 to 0.99 V over the corners.
 
 While RST_N is low, CLKS is held low and the selects are held with PHI_A low. RST_N is released on a falling CLK. A channel converts only once it has tracked since reset, so the first codes after reset are zero with DVALID low.
 

@@ -97,3 +97,35 @@ The project's own row holds the time from a sampling edge to DONE after the eigh
 | 3 | conversion started on the sampling edge, with the start path's routed delay in the co-simulation | 15.04 ns, no cut conversion, SINAD 48.0 dB |
 
 Each decision at slow_hot costs about 1.4 ns of logic and comparator reset beside the comparator's own decision, and 1 ns of that is CLKC's rise through the settling delay. The settling delay is set by the fast corner, where the DAC needs 0.23 ns after its bit rises, and the kit's delay cells are 2.2 to 2.6 times slower at the slow Liberty corner than at the fast one, while the DAC settles only 1.7 times slower. Closing the row needs about 0.5 ns a conversion. The next steps in order of expected gain are a settling delay timed from the DAC bit's own edge rather than from the comparator's reset, faster DAC-bit flops with one delay stage, and a faster DAC at the fast corner; a trial of twice the DAC drivers settled more slowly behind the larger pre-drivers (0.29 ns against 0.26 ns at fast_hot, scratch deck), so that path needs the pre-drivers resized too. The row stays in `signoff/pending` with its best figure.
+
+## Comparator outputs on the routed logic's load
+
+Each comparator output clocks eight DAC-bit flops and feeds three loop gates, and the routed logic puts 44 to 52 fF on it, about a third of it wire (`cells/logic_loads.spice`). The comparator's outputs were a 1 um PMOS sourced from the opposite latch node and a 0.5 um NMOS, sized for the 4.5 fF that the benches typed. On the real load an output was still at 0.65 V at the end of CLKC's 0.3 ns low time at slow_cold, so the comparator bench failed, and a scratch run gave a decision of 1.18 ns and a reset of 0.35 ns. The comparator now has an output stage: the gated inverter drives a NAND with CLKC, which drops the outputs as soon as CLKC falls instead of after the latch has reset, and a driver with the output devices of the kit's inv_8. The `analog_ports` run of the flow maps that driver to the kit's buf_8 for STA.
+
+## Comparator clock pin too heavy for the logic's NOR3
+
+With the output stage's reset devices on CLKC, the comparator's clock pin drew 51 to 59 fF, where STA had assumed 25 fF. The logic drives CLKC from a nor3_2, whose PMOS stack adds about 7 ps a femtofarad at the slow corner, so every CLKC rise took about 0.5 ns. The comparator benches had hidden it, because they drove CLKC from an inverter sized like an inv_4. The benches and the block runs now drive CLKC from the kit's own nor3_2 netlist over the routed CLKC wire, and the comparator has a clock input stage: one small inverter on the pin (8.7 to 9.5 fF) feeding a driver for the latch core and one for the output NAND.
+
+## Second decision read the wrong side
+
+A first clock input stage with a 1 to 2 um pull-down on the core's clock turned the tail off slowly, which left up to 1.2 mV of kickback on the floating top plates, and at slow_hot the comparator bench's second decision came out on the wrong side. A 3 um pull-down keeps that error under 0.03 mV.
+
+## Tail fault no longer measured
+
+With the clock input stage, the planted fault of a 0.8 um tail switch no longer decided within CLKC's 1.6 ns high time, so the comparator_delay row read "not measured" instead of a measured miss. The bench now holds CLKC high for 2.4 ns, and the fault reads 1.68 ns against the row's 1.2 ns. The other corners' figures did not move.
+
+## Co-simulation dropped an input that followed another
+
+With a 55 % duty-cycle clock at slow_hot the logic ignored a CLK edge that came 40 ps after a comparator decision. A logging build of the Verilator shim showed the mechanism: CLK's bridge fell 1.76 ps after an OUTA_P event that changed the logic's outputs, d_cosim cut the analog step short to a third of its 10 ps delay after that event, and dropped the queued CLK event, whose new level it had already recorded, so the logic never saw it. A `dac_bridge` on the eight logic inputs (`input_mark` in `rtl/tiadc_cosim.spice`) now posts an analog breakpoint on every input event, so that each step ends on one input time and nothing is queued behind it. The `cosim_edges` bench puts decisions within 50 ps before and after every CLK edge and counts 0 missed edges of 456; without the breakpoints it counts 172 (`tests/faults/cosim_no_input_marks.patch`). The earlier entry on spurious CLK edges from a delay element in front of d_cosim is likely the same mechanism, though that was not shown.
+
+## CLKC held high after a rejected analog step
+
+Once the inputs were marked, the first 55 % run at slow_hot stalled: the logic raised CLKC_A and cleared it 0.47 ns later, yet the pin rose 0.5 ns after that and stayed high, so the comparator latched and every later code was 0x80. CLKC's d_buffer had a slow rise and a fast fall, so a clear just after the comparator's reset withdrew a rise already queued in it, and XSPICE can bring a withdrawn edge back when it rejects an analog step (read from the XSPICE sources; the rejection itself was not observed). Each CLKC is now a latch fed by two delay elements of one delay each for both edges, so that no element ever withdraws an edge. The same 55 % run then ended with every code tagged with the right channel and its cut conversions counted.
+
+## Capture flops doubled the CLK tree
+
+The first version of the reading edge's capture flops gave each of the 20 code bits a flop of its own, which doubled the CLK tree and added 70 ps to the start path at the slow corner. The channels' upper bits now share one set of flops, selected before the edge, which brings the start path back to within 33 ps of its earlier delay.
+
+## Settling window at the fast corner after the clock input stage
+
+The comparator's light clock pin made CLKC rise 0.18 ns sooner at the slow corner and about 0.07 ns sooner at the fast one, and the flow's minimum delay from the comparator's reset to CLKC's rise (0.33 ns, with a typed 0.07 ns reset) failed by 29 ps at the fast corner. The window the DAC has lasts until the comparator's core clock rises, which now comes 63 ps after the pin, and the outputs fall 121 ps after CLKC falls (both at ff, 1.32 V and -40 C, from the flow's `analog_ports` run). The minimum delay and the flow's settling margin now take both from that run, rounded down to 10 ps, and the first stage of the delay line is a buf_1 instead of a delay cell, which shortens CLKC's rise at the slow corner from 821 to 714 ps. The DAC's own 0.23 ns is still a typed figure.
