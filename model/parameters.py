@@ -413,16 +413,16 @@ def control(vdd):
         ]
     lines.append(f"tran {COMPARATOR_STEP:.6e} {COMPARATOR_STOP:.6e}")
     for channel in CHANNELS:
-        names = [f"r_{channel}_{what}" for what in ("clkc_rise", "p_rise", "n_rise")]
+        names = [f"t_raised_{channel}_{what}" for what in ("clkc_rise", "p_rise", "n_rise")]
         lines += [f"let {name} = -1" for name in names]
         lines += [
             f"meas tran rtop_{channel}_p find v({top(channel, 'p')}) at={CLKC_AT - 20e-12:.6e}",
             f"meas tran rtop_{channel}_n find v({top(channel, 'n')}) at={CLKC_AT - 20e-12:.6e}",
             f"meas tran rfinal_{channel}_p find v(out_{channel}_p) at={DECIDE_BY:.6e}",
             f"meas tran rfinal_{channel}_n find v(out_{channel}_n) at={DECIDE_BY:.6e}",
-            f"meas tran r_{channel}_clkc_rise when v(clkc_{channel})={half} rise=1",
-            f"meas tran r_{channel}_p_rise when v(out_{channel}_p)={half} rise=1",
-            f"meas tran r_{channel}_n_rise when v(out_{channel}_n)={half} rise=1",
+            f"meas tran t_raised_{channel}_clkc_rise when v(clkc_{channel})={half} rise=1",
+            f"meas tran t_raised_{channel}_p_rise when v(out_{channel}_p)={half} rise=1",
+            f"meas tran t_raised_{channel}_n_rise when v(out_{channel}_n)={half} rise=1",
             echo(f"raised {channel}", f"rtop_{channel}_p", f"rtop_{channel}_n", f"rfinal_{channel}_p",
                  f"rfinal_{channel}_n", *names),
         ]
