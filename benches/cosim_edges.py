@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.adc import level
 from measure.files import read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -194,12 +195,7 @@ def check(conversions, table, names, vdd):
     column = {name: table[:, index + 1] for index, name in enumerate(names)}
 
     def bit(name, at):
-        value = np.interp(at, time, column[name])
-        if value > 0.8 * vdd:
-            return 1
-        if value < 0.2 * vdd:
-            return 0
-        raise ValueError(f"{name} sits between levels at {at * 1e9:.3f} ns: {value:.3f} V")
+        return level(np.interp(at, time, column[name]), vdd, f"{name} at {at * 1e9:.3f} ns")
 
     def word(prefix, at):
         return sum(bit(f"{prefix}{index}", at) << index for index in range(8))

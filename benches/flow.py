@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from flow.timing import LOGS, RESULTS, SDC, liberty, run_sta, settling_window
+from flow.timing import LOGS, RESULTS, SDC, run_openroad, run_sta, settling_window
 
 # An MSB step of the DAC settles to a quarter LSB 0.23 ns after the logic's edge at ff and
 # 85 C. The comparator's reset and the way of its clock into the core add to the window,
@@ -55,14 +55,10 @@ def total_power(report):
 
 
 def logic_power_uw(log_dir):
-    environment = dict(os.environ, FLOW_LIBERTY=str(liberty("typ")), FLOW_ODB=str(RESULTS / "6_final.odb"),
-                       FLOW_SPEF=str(RESULTS / "6_final.spef"), FLOW_SDC=str(SDC))
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(SDC.parent / "power.tcl")],
-                            env=environment, capture_output=True, text=True, timeout=600)
-    (Path(log_dir) / "power.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^(Error|\[ERROR)", result.stdout, re.M):
-        raise ValueError(f"openroad failed on the power report (exit {result.returncode})")
-    return total_power(result.stdout) * 1e6
+    output = run_openroad("power.tcl", "typ", Path(log_dir) / "power.log")
+    if re.search(r"^(Error|\[ERROR)", output, re.M):
+        raise ValueError("openroad reported an error on the power report")
+    return total_power(output) * 1e6
 
 
 def main():

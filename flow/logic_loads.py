@@ -1,13 +1,12 @@
 """Writes the SPICE load that the routed logic puts on each net it takes from the analog core."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from flow.timing import BUILD, FLOW_DIR, LIBERTY, RESULTS, SDC, liberty
+from flow.timing import BUILD, LIBERTY, RESULTS, run_openroad
 
 # Nets from the analog core into the logic, in the order of the subcircuit's ports
 NETS = ["CLK", "RST_N", "PHI_A", "PHI_B", "OUTA_P", "OUTA_N", "OUTB_P", "OUTB_N"]
@@ -133,18 +132,7 @@ def include(nets):
 
 
 def run_report(log_dir, results=RESULTS):
-    odb, spef = results / "6_final.odb", results / "6_final.spef"
-    for needed in (odb, spef, SDC, liberty(CORNER)):
-        if not needed.is_file():
-            raise ValueError(f"{needed} is missing")
-    environment = dict(os.environ, FLOW_LIBERTY=str(liberty(CORNER)), FLOW_ODB=str(odb),
-                       FLOW_SPEF=str(spef), FLOW_SDC=str(SDC))
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "loads.tcl")],
-                            env=environment, capture_output=True, text=True, timeout=600)
-    (Path(log_dir) / "loads.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ValueError(f"openroad failed on the net report (exit {result.returncode})")
-    return result.stdout
+    return run_openroad("loads.tcl", CORNER, Path(log_dir) / "loads.log", results)
 
 
 def main():

@@ -136,21 +136,25 @@ def parse_sta(text):
     return Timing(setup, hold, periods, arrivals, settle_rise, reading_edge, port_delays)
 
 
-def run_sta(corner, log_dir, results=RESULTS):
-    """Runs flow/sta.tcl on the routed logic at one corner and returns its parsed output."""
+def run_openroad(script, corner, log, results=RESULTS):
+    """Runs one of the flow's Tcl scripts on the routed logic at one Liberty corner; returns its output."""
     odb, spef = results / "6_final.odb", results / "6_final.spef"
     for needed in (odb, spef, SDC, liberty(corner)):
         if not needed.is_file():
             raise ValueError(f"{needed} is missing")
     environment = dict(os.environ, FLOW_LIBERTY=str(liberty(corner)), FLOW_ODB=str(odb),
                        FLOW_SPEF=str(spef), FLOW_SDC=str(SDC))
-    log = Path(log_dir) / f"sta_{corner}.log"
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "sta.tcl")],
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / script)],
                             env=environment, capture_output=True, text=True, timeout=600)
-    log.write_text(result.stdout + result.stderr)
+    Path(log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ValueError(f"openroad failed at the {corner} corner (exit {result.returncode}); see {log}")
-    return parse_sta(result.stdout)
+        raise ValueError(f"openroad failed on {script} at the {corner} corner (exit {result.returncode}); see {log}")
+    return result.stdout
+
+
+def run_sta(corner, log_dir, results=RESULTS):
+    """Runs flow/sta.tcl on the routed logic at one corner and returns its parsed output."""
+    return parse_sta(run_openroad("sta.tcl", corner, Path(log_dir) / f"sta_{corner}.log", results))
 
 
 # Path delays, each from its clock's edge at the port, or from the comparator output for the ready clocks
