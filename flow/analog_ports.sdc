@@ -38,8 +38,8 @@ set_load 0.0095 [get_ports {CLKC_A CLKC_B}]
 
 # Comparator outputs into the routed load at ss, 1.08 V, 125 C, against the slow Liberty's buffers at zero input transition
 # OUTN (46.64 fF): rise 61 ps, fall 48 ps
-# OUTP (50.33 fF): rise 64 ps, fall 50 ps
-# Largest ratio to the comparator's transitions: sg13g2_buf_1 5.27, sg13g2_buf_2 2.83, sg13g2_buf_4 1.68, sg13g2_buf_8 1.09, sg13g2_buf_16 1.58
+# OUTP (50.24 fF): rise 63 ps, fall 50 ps
+# Largest ratio to the comparator's transitions: sg13g2_buf_1 5.27, sg13g2_buf_2 2.84, sg13g2_buf_4 1.68, sg13g2_buf_8 1.09, sg13g2_buf_16 1.58
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports {OUTA_P OUTA_N OUTB_P OUTB_N}]
 
 # Comparator at ff, 1.32 V, -40 C, the shorter of both outputs: CLKC at the pin to the core's

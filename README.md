@@ -87,6 +87,21 @@ These four runs used the sampler as drawn before the clock gate's select drivers
 
 The plots are made by `doc/plots.py` from the CI run's folders and `doc/comparator_overdrive.csv`.
 
+## The comparator
+
+The comparator is a StrongARM with an NMOS input pair, a clock input stage and an output stage, so that the logic on either side of it sees a light pin and a strong edge. The logic drives CLKC from one kit cell, a nor3_2, whose PMOS stack slows with every femtofarad, so the pin drives one small inverter, which feeds a driver for the latch core (strong on the rising edge that starts a decision) and one for the output stage (strong on the falling edge that resets it). Each output leaves through a gated inverter, whose pull-up takes its source from the opposite latch node, so that neither output moves while the latch sits metastable. A NAND with CLKC then drops the outputs as soon as CLKC falls, rather than after the latch has reset, and a driver with the output devices of the kit's inv_8 takes the routed logic's 44 to 52 fF.
+
+The comparator benches load the outputs with the routed logic's pins and wires (`comparator_load` in `cells/logic_loads.spice`, the heavier channel) and drive CLKC from the kit's own nor3_2 netlist over the routed CLKC wire. The figures below come from `signoff sim signoff/tiadc.toml comparator --corner C` on the schematic, at 1 mV of overdrive and the first decision's common mode (0.557 V). The decision is timed from CLKC at the pin, as the comparator_delay row takes it, and also from the nor3_2's input, which is what the loop sees.
+
+| Corner | Decision from the pin | Decision from the gate's input | Reset from the pin | Clock pin load | Energy a decision |
+|---|---|---|---|---|---|
+| slow_cold | 1.063 ns | 1.210 ns | 0.263 ns | 8.8 fF | 351 fJ |
+| slow_hot | 0.973 ns | 1.120 ns | 0.265 ns | 8.7 fF | 359 fJ |
+| tt | 0.610 ns | 0.703 ns | 0.166 ns | 9.1 fF | 462 fJ |
+| fast_hot | 0.442 ns | 0.506 ns | 0.115 ns | 9.5 fF | 594 fJ |
+
+The clock input stage takes about 0.19 ns of the decision at slow_cold, and saves about 0.24 ns a decision at slow_hot in the loop against the same comparator without it (1.39 ns from the gate's input to a decision before, 1.13 ns after, with 24 ps more reset), because the nor3_2 no longer charges 51 to 59 fF. The energy includes the clock drivers, which draw from the comparator's supply. The decision gets faster as the common mode rises over a conversion (0.91 ns at 0.75 V against 0.97 ns at 0.557 V at slow_hot), and the model's block runs measure that too.
+
 ## The model and its parameters
 
 The model (`model/tiadc_model.sv`) is a real-number SystemVerilog model of the analog blocks around the project's own logic, so offset correction, saturation, DCH, DVALID and the TEST outputs come from the same RTL that is co-simulated and routed. Each channel holds gain * x(t + instant + delay(x)) + pedestal, plus kT/C noise, at its own instant after the falling CLK. The DAC subtracts the channel's own bit weights, and the comparator decides on the held value less its offset, plus its noise, after a decision time that falls with the overdrive. The input ports carry each side's voltage with its first three time derivatives about a time stamp, so the held value is taken at the real-valued instant and a skew of a fraction of a picosecond is resolved. The model runs in Verilator for the benches (16384 samples a channel in about 1.2 s) and in Icarus for the logic's testbenches (about 14 s), and the two give identical codes.
