@@ -136,7 +136,7 @@ The plan of the converter was reviewed before design work by reviewers who had n
      - The SDC bounded the paths from the ready clocks to CLK at 1.8 ns, from an eighth decision 13.8 ns after the edge, while the slowest conversion at slow_hot ended near 14.3 ns, and ``-ignore_clock_latency`` left the ready clocks' own network out.
      - serious
      - ``flow/reading_edge.py`` records the slowest eighth decision of an ``adc`` run at slow_hot in ``flow/reading_edge.tcl``, and the SDC bounds those paths by what it leaves before the reading edge, less the latest CLK arrival at any flop, with the ready clocks' latency in the path.
-     - ``flow`` bench's setup slack at the slow corner. The own row ``last_decision`` and the goal ``reading_edge_headroom_ns`` fail CI when a run's slowest conversion at slow_hot comes later than the record.
+     - ``flow`` bench's setup slack at the slow corner, which reads -0.30 ns against the record of 14.27 ns and stands in ``signoff/pending`` until the loop ends earlier. The own row ``last_decision`` and the goal ``reading_edge_headroom_ns`` fail CI when a run's slowest conversion at slow_hot comes later than the record.
    * - U4
      - The SDC put 10 fF on each DAC bit and 25 fF on CLKC, while the MSB's pre-driver draws about 20 fF and the comparator's clock pin 30 to 59 fF as it was redesigned.
      - moderate

@@ -104,23 +104,25 @@ The clock input stage takes about 0.19 ns of the decision at slow_cold, and save
 
 ## The model and its parameters
 
-The model (`model/tiadc_model.sv`) is a real-number SystemVerilog model of the analog blocks around the project's own logic, so offset correction, saturation, DCH, DVALID and the TEST outputs come from the same RTL that is co-simulated and routed. Each channel holds gain * x(t + instant + delay(x)) + pedestal, plus kT/C noise, at its own instant after the falling CLK. The DAC subtracts the channel's own bit weights, and the comparator decides on the held value less its offset, plus its noise, after a decision time that falls with the overdrive. The input ports carry each side's voltage with its first three time derivatives about a time stamp, so the held value is taken at the real-valued instant and a skew of a fraction of a picosecond is resolved. The model runs in Verilator for the benches (16384 samples a channel in about 1.2 s) and in Icarus for the logic's testbenches (about 14 s), and the two give identical codes.
+The model (`model/tiadc_model.sv`) is a real-number SystemVerilog model of the analog blocks around the project's own logic, so offset correction, saturation, DCH, DVALID and the TEST outputs come from the same RTL that is co-simulated and routed. Each channel holds gain * x(t + instant + delay(x)) + pedestal, plus kT/C noise, at its own instant after the falling CLK. The DAC subtracts the channel's own bit weights, and the comparator decides on the held value less its offset, plus its noise, after a decision time that falls with the overdrive and with the common mode that the DAC steps lift. The input ports carry each side's voltage with its first three time derivatives about a time stamp, so the held value is taken at the real-valued instant and a skew of a fraction of a picosecond is resolved. The model runs in Verilator for the benches (16384 samples a channel in about 1.2 s) and in Icarus for the logic's testbenches (about 14 s), and the two give identical codes.
 
 Each bench that needs the model takes its parameters from its own block runs (`model/parameters.py`), in one ngspice session on the extracted sampler with both DACs and both comparators, at the bench's corner and mismatch draw.
 
 | Parameter | How it is measured | tt, nominal | slow_cold, nominal |
 |---|---|---|---|
-| instant | rising and falling ramps of 0.5 mV/ps crossing zero after the edge: half the difference of the held values, over the slope and the gain | 217.3 ps | 358.4 ps |
-| pedestal | half the sum of the same held values | 0.35 mV | 0.43 mV |
-| gain | a held DC level of 0.4 V | 0.982 | 0.983 |
-| bit weights | each bit of each side stepped alone on a held sample | MSB 241.1 mV | MSB 242.7 mV |
+| instant | rising and falling ramps of 0.5 mV/ps crossing zero after the edge: half the difference of the held values, over the slope and the gain | 218.9 ps | 360.3 ps |
+| pedestal | half the sum of the same held values | 0.33 mV | 0.49 mV |
+| gain | a held DC level of 0.4 V | 0.982 | 0.982 |
+| bit weights | each bit of each side stepped alone on a held sample | MSB 241.1 mV | MSB 242.6 mV |
 | comparator offset | nine bisection steps over 8 LSB either side, both channels at once, by `alter` in the same session | under 0.01 LSB | under 0.01 LSB |
-| comparator decision | fit of decision time against the logarithm of the bisection's overdrives | 0.45 ns at 1 mV, 43 ps an e-fold | 0.73 ns, 93 ps |
-| comparator noise | estimate from `.noise` of the input pair at its evaluation point, over the time the latch takes to fall | 255 uV | 202 uV |
+| comparator decision | fit of decision time against the logarithm of the bisection's overdrives, from CLKC at the pin | 0.60 ns at 1 mV, 31 ps an e-fold | 1.04 ns, 85 ps |
+| decision at a raised common mode | one more run 0.2 V above the first decision's common mode, 4 mV past the offset, referred to 1 mV | 0.54 ns | 0.95 ns |
+| comparator reset | CLKC's fall at the pin to the decided output's fall, the longest of the bisection | 0.17 ns | 0.27 ns |
+| comparator noise | estimate from `.noise` of the input pair at its evaluation point, over the time the latch takes to fall | 176 uV | 132 uV |
 | kT/C | estimate from `.noise` of the top plate through a resistor in place of the switch | 113 uV | 96 uV |
 | nonlinearity | lag of each tracking top plate behind a slow sweep, against the input, relative to 0.6 V | -1.6 to +1.7 ps | -4.3 to +4.4 ps |
 
-A bootstrapped switch has no DC on-state, so the nonlinearity comes from the tracking lag behind a 0.25 mV/ps sweep rather than from a DC sweep of the on-resistance. ngspice's devices are silent in transient, so both noise figures are estimates from `.noise`. A set takes 70 to 100 CPU seconds. These figures come from `signoff sim` runs of the parameter set alone on the extracted sampler, outside CI.
+A bootstrapped switch has no DC on-state, so the nonlinearity comes from the tracking lag behind a 0.25 mV/ps sweep rather than from a DC sweep of the on-resistance. ngspice's devices are silent in transient, so both noise figures are estimates from `.noise`. A set takes 70 to 100 CPU seconds. The instant, pedestal, weights and comparator figures at tt come from `signoff sim signoff/tiadc.toml model --corner tt --samples 0`, and those at slow_cold from the block runs of `signoff sim signoff/tiadc.toml adc --corner slow_cold`, both outside CI on the design of this landing, with the comparators on the routed logic's load and clocked from the kit's nor3_2. The nonlinearity rows come from an earlier run of the parameter set alone, whose sampler is the same. The model moves each decision from the first figure towards the raised one as the DAC bits that it has set lift the common mode.
 
 The converter's full scale comes out at about 0.98 V rather than 1.0 V, because the DAC holds about 0.48 of the top plate once the extracted switch loads it (`doc/failures.md`).
 
@@ -139,6 +141,8 @@ The code is captured on the rising CLK that starts its channel's next tracking p
 The comparator's outputs and the clock gate's outputs carry the routed logic's pins and wires in every run. `flow/logic_loads.py` reads them from the routed logic (the slow Liberty's pin capacitance plus the routed wire) into `cells/logic_loads.spice`, which the co-simulated logic, the block runs and the comparator and sampler decks instance. The other way round, `flow/analog_ports.py` runs the cdac and the comparator in ngspice at the slow and fast Liberty's conditions and writes `flow/analog_ports.sdc`: the input capacitance of each DAC bit and of CLKC, the kit buffer whose edges match the comparator's output stage (buf_8), and the comparator's reset and clock-input delay, which count towards the DAC's settling window. Both files are generated and kept equal to their runs by `[[rebuilt]]` entries.
 
 `flow/` runs the kit's stock ORFS flow on `tiadc_logic` with the slow and fast Liberty corners, a 5 % derate and CLK at 10 ns, with the comparator-ready loop as a 1.5 ns clock. The SDC gives the settling path its minimum delay at the fast corner, and the path from the falling CLK to the first CLKC rise a minimum of 0.3 ns there, so that the first decision comes after the switch has opened. The paths from the ready clocks to CLK are bounded by what the slowest conversion recorded at slow_hot (`flow/reading_edge.tcl`, written by `flow/reading_edge.py` from an `adc` run) leaves before the reading edge, less the latest CLK arrival at any flop. The `adc` bench at slow_hot fails the own row `last_decision` against that record when a conversion comes later. `flow/delay_tables.py` then writes the co-simulation's delay tables from STA of the routed logic, and a `[[rebuilt]]` entry keeps the committed tables in `rtl/` equal to them.
+
+The logic is co-simulated in ngspice through d_cosim and Verilator. d_cosim can drop an input that follows another input's event within a few picoseconds, so every input of the logic posts an analog breakpoint through a `dac_bridge` whose outputs drive nothing, and each CLKC is a latch fed by two delay elements so that no element ever withdraws a queued edge (`doc/failures.md`). The `cosim_edges` bench runs the co-simulated logic alone with both delay tables and puts a comparator decision 0 to 50 ps before and after every rising and falling CLK edge, 456 edges in all, and the own row `cosim_missed_edges` holds the count of edges that the logic missed at zero (it counts 172 with the breakpoints taken out). The whole converter at slow_hot with a 55 % duty-cycle clock (`signoff sim sweeps/duty.toml adc_duty55 --corner slow_hot`, outside CI, on this landing's design) gave 49.4 dB, no cut conversion, every code tagged with its own channel, and its slowest eighth decision 14.33 ns after the sampling edge, 0.17 ns before that clock's reading edge.
 
 ## Device stress
 
@@ -180,7 +184,7 @@ The channels' extracted capacitances below come from `make symmetry`, which extr
 | OFFSET_A[4:0], OFFSET_B[4:0] | in | signed offset in LSB, subtracted from each channel's code, saturating at 0 and 255 |
 | TEST | in | high: raw codes of A on DOUT and of B on DOUT_B, untagged, at 50 MS/s each |
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| DOUT[7:0] | out | codes of both channels, interleaved at 100 MS/s, on rising CLK |
+| DOUT[7:0] | out | codes of both channels, interleaved at 100 MS/s, on rising CLK, 25 ns after the sampling edge |
 | DOUT_B[7:0] | out | TEST mode only: channel B's raw code; zero in normal mode |
 | DCH | out | channel of the code on DOUT (0 for A) |
 | DVALID | out | DOUT holds a converted code |
@@ -214,6 +218,8 @@ make test
 | `make crossings` | runs each block's benches at the crossings of `sweeps/corners.toml`, outside CI |
 | `make adc-tolerance` | runs the whole converter at tt at reltol=1e-4, for the agreement record below, outside CI |
 | `make comparator-sweep` | records the comparator's decision time against overdrive at slow_cold in `doc/comparator_overdrive.csv` |
+| `signoff sim sweeps/duty.toml adc_duty55 --corner slow_hot` | the whole converter with a 55 % duty-cycle clock, outside CI |
+| `python3 -m flow.reading_edge RUN` | rewrites `flow/reading_edge.tcl` from the folder of an `adc` run at slow_hot (then `make flow` and copy the regenerated tables and loads) |
 
 `make signoff` runs both configurations side by side, `signoff/sampler.toml` (kind analog, the drawn sampler with DRC, LVS and the sfdr row) and `signoff/tiadc.toml` (kind models, every other row), each to its own log, and fails at the end if either failed. CI runs `.ci/run`, which checks for the tools and calls `make all` and `make test`. The datasheet's plots come from a finished sign-off run: `pip install -r requirements-doc.txt`, then `python3 doc/plots.py build/signoff/tiadc LABEL`.
 

@@ -22,7 +22,7 @@ With TEST high, DOUT carries channel A's raw code and DOUT_B channel B's, both u
 | VREFP, VREFN | in | DAC reference, 1.0 V and 0 V |
 | OFFSET_A[4:0], OFFSET_B[4:0] | in | signed offset in LSB subtracted from each channel's code, saturating at 0 and 255 |
 | TEST | in | high: raw codes of A on DOUT and of B on DOUT_B, at 50 MS/s each |
-| DOUT[7:0] | out | normal mode: corrected codes of both channels, interleaved at 100 MS/s, on rising CLK |
+| DOUT[7:0] | out | normal mode: corrected codes of both channels, interleaved at 100 MS/s, on rising CLK, 25 ns after the sampling edge |
 | DOUT_B[7:0] | out | TEST mode only: channel B's raw code; zero in normal mode |
 | DCH | out | channel of the code on DOUT (0 for A) |
 | DVALID | out | DOUT holds a converted code |
@@ -30,7 +30,7 @@ With TEST high, DOUT carries channel A's raw code and DOUT_B channel B's, both u
 
 ## Characteristics
 
-Figures are the least, the typical (tt, no mismatch) and the greatest over the four corners (tt at 1.2 V and 27 C; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and 85 C) and, where a row has samples, over 20 mismatch samples a corner. Every figure comes from the CI run of the last landing, whose bench and view the last column names. "Transistors" means the extracted sampler with the DAC and comparator as schematics with estimated wire loads.
+Figures are the least, the typical (tt, no mismatch) and the greatest over the four corners (tt at 1.2 V and 27 C; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and 85 C) and, where a row has samples, over 20 mismatch samples a corner. Every figure comes from the CI run of the last landing, whose bench and view the last column names. "Transistors" means the extracted sampler with the DAC and comparator as schematics with estimated wire loads, the routed logic's pin and wire load on every net that the logic takes from them, and CLKC driven by the logic's own gate.
 
 | Parameter | Least | Typical | Greatest | Unit | Run, view |
 |---|---|---|---|---|---|

@@ -129,3 +129,11 @@ The first version of the reading edge's capture flops gave each of the 20 code b
 ## Settling window at the fast corner after the clock input stage
 
 The comparator's light clock pin made CLKC rise 0.18 ns sooner at the slow corner and about 0.07 ns sooner at the fast one, and the flow's minimum delay from the comparator's reset to CLKC's rise (0.33 ns, with a typed 0.07 ns reset) failed by 29 ps at the fast corner. The window the DAC has lasts until the comparator's core clock rises, which now comes 63 ps after the pin, and the outputs fall 121 ps after CLKC falls (both at ff, 1.32 V and -40 C, from the flow's `analog_ports` run). The minimum delay and the flow's settling margin now take both from that run, rounded down to 10 ps, and the first stage of the delay line is a buf_1 instead of a delay cell, which shortens CLKC's rise at the slow corner from 821 to 714 ps. The DAC's own 0.23 ns is still a typed figure.
+
+## Model slower than the transistors once the loop was tight
+
+With the real loads in place the whole converter at slow_hot made its eighth decision at most 14.27 ns after the sampling edge and cut nothing, but the noiseless model cut 59 of its conversions and the model_agreement row read 2 LSB. The block runs measured the comparator's decision time only at the first decision's common mode (0.56 V), while every later decision is made 0.12 to 0.24 V higher, because each DAC step lifts one top plate, and the NMOS pair decides about 60 ps faster there (0.97 against 0.91 ns at 1 mV at slow_hot). The block runs now add one comparator run per channel 0.2 V up, and the model moves its decision time towards that run's as the DAC bits it has set lift the common mode, up to the measured 0.2 V and no further. The same slow_hot run then gave no cut conversion in the model either, 15 of 64 codes one LSB off and none more.
+
+## Reading edge's bound tighter than the loop
+
+The bound from the ready clocks to CLK used to be typed from an eighth decision 13.8 ns after the edge, with `-ignore_clock_latency`. Taken from the slowest conversion of the slow_hot run on the merged design (14.27 ns) with no credit for the CLK tree, it leaves 0.51 ns at the slow Liberty corner for the last bit and DONE, which take 0.81 ns (the pointer's OR2, a token flop and the last bit's OR). The flow's setup slack reads -0.30 ns, and `flow_setup` stands in `signoff/pending` with that figure. Capturing the last bit's flop alone would take the OR out of one path, but DONE still runs through the pointer's OR2 and token flop, so the fix is a loop that ends about 0.3 ns earlier at slow_hot, which the conversion loop's next work brings.
