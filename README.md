@@ -25,19 +25,19 @@ The sampler (`clkgate` and both `bsw`) is drawn as one layout in Magic Tcl and s
 
 ## Results
 
-The sampler (clock gate and both switch pairs) is drawn and every bench that holds it simulates its extracted netlist. The DAC and the comparator are schematics with estimated wire loads. Each figure below names the `signoff` bench that made it, says whether it comes from transistors (extracted sampler with schematic DAC and comparator), from the model or from the routed logic, and comes from the CI run described under CI time. The one own row that is still missed, conversion_time at slow_hot, is listed in `signoff/pending`, which CI prints. `doc/datasheet.md` gives the least, typical and greatest figure of each row.
+The sampler (clock gate and both switch pairs) is drawn and every bench that holds it simulates its extracted netlist. The DAC and the comparator are schematics with estimated wire loads. Each figure below names the `signoff` bench that made it, says whether it comes from transistors (extracted sampler with schematic DAC and comparator), from the model or from the routed logic, and comes from the CI run described under CI time. Every comparator output carries the routed logic's pin and wire load, and CLKC comes from the logic's own gate. Three items are still missed and listed in `signoff/pending`, which CI prints: conversion_time at slow_hot (15.01 ns against 15 ns), the flow's setup slack under the reading edge's bound from the measured conversion (-0.30 ns), and that conversion's own headroom against its record (-0.08 ns), all three for want of about 0.3 ns in the loop at slow_hot. `doc/datasheet.md` gives the least, typical and greatest figure of each row.
 
 | Row | Limit | Figure | Corners | Run, view |
 |---|---|---|---|---|
-| function_tt, SINAD of the whole circuit | at least 44 dB | 49.0 dB | tt | `adc`, transistors |
-| function, SINAD of the whole circuit | at least 44 dB | 47.5 dB worst (slow_cold), 48.0 dB at slow_hot, 49.0 dB at fast_hot | all four | `adc`, transistors |
+| function_tt, SINAD of the whole circuit | at least 44 dB | 49.3 dB | tt | `adc`, transistors |
+| function, SINAD of the whole circuit | at least 44 dB | 48.2 dB worst (slow_hot), 48.4 dB at slow_cold, 49.3 dB at fast_hot | all four | `adc`, transistors |
 | model_agreement, codes against the noiseless model | at most 1 LSB | 1 LSB at every corner | all four | `adc`, transistors and model |
 | sndr, after offset correction, mean less 3 sigma | at least 44 dB | 45.8 dB worst (fast_hot), 46.3 dB at the other corners | all four, 20 samples | `model`, model |
 | tester_skew, error over max(10 %, 0.3 ps) | at most 1 | 0.56 (0.17 ps off at 2 ps injected) | tt | `tester`, model |
 | skew, mean magnitude plus 3 sigma | at most 3 ps | 2.53 ps worst (slow_hot) | all four, 20 samples | `skew`, transistors |
-| sfdr, sampled value at 49 MHz full scale, both channels | at least 54 dBc | 71.5 dBc worst (slow_cold), up to 79.6 dBc | all four | `sfdr` (sampler configuration), transistors |
+| sfdr, sampled value at 49 MHz full scale, both channels | at least 54 dBc | 76.5 dBc worst (slow_cold), up to 91.3 dBc | all four | `sfdr` (sampler configuration), transistors |
 | comparator_delay, 1 mV overdrive | at most 1.2 ns | 0.76 ns at 0.557 V common mode | slow_cold | `comparator`, schematic |
-| analog_power | at most 1300 uW | 348 uW (284 uW at slow_cold, 427 uW at fast_hot) | tt | `adc`, transistors |
+| analog_power | at most 1300 uW | 589 uW (479 uW at slow_cold, 725 uW at fast_hot) | tt | `adc`, transistors |
 | startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup`, transistors |
 | logic_bench, failed checks | 0 | 0 of 1102 codes, 30 cut codes and 100 TEST pairs | | `logic`, model and RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | `logic`, RTL in Icarus |
@@ -46,7 +46,8 @@ The sampler (clock gate and both switch pairs) is drawn and every bench that hol
 | logic_power (stretch) | reported | 1396 uW, an upper bound (below) | | `flow`, routed logic |
 | agreement_125 (stretch) | at most 1 LSB | 2 LSB (missed): at 125 MS/s every conversion is cut | tt | `adc125`, transistors and model |
 | cut_conversions (own) | 0 | 0 at every corner | all four | `adc`, transistors |
-| conversion_time, sampling edge to DONE (own) | at most 15 ns | 15.04 ns at slow_hot (missed, pending), 14.70 ns at slow_cold, 13.14 ns at tt | all four | `adc`, transistors |
+| conversion_time, sampling edge to DONE (own) | at most 15 ns | 15.01 ns at slow_hot (missed, pending), 14.82 ns at slow_cold, 12.15 ns at tt, 10.86 ns at fast_hot | all four | `adc`, transistors |
+| last_decision, sampling edge to the eighth decision at the logic's input (own, printed), against the record of 14.27 ns by the goal reading_edge_headroom_ns | at least 0 ns of headroom | 14.35 ns, -0.08 ns of headroom (missed, pending) | slow_hot | `adc`, transistors |
 | fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 49.8 dB, 0 (eighth decision 6.4 ns after the edge, max_error_lsb 1) | fast_hot | `adc_fast`, transistors |
 | fast_settling_margin, DAC window at the fast corner (own) | at least 0 ns | +0.052 ns | | `flow`, routed logic |
 | dac_weights, bit weight error (own) | at most 0.5 LSB | 0.08 LSB | tt | `model`, block runs |

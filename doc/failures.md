@@ -95,8 +95,9 @@ The project's own row holds the time from a sampling edge to DONE after the eigh
 | 1 | the logic as synthesised and routed by the stock flow | every conversion cut (68 in the run), SINAD 32 dB |
 | 2 | loop gates placed by hand, one-hot pointer, last bit selecting the corrected code | 15.63 ns, no cut conversion |
 | 3 | conversion started on the sampling edge, with the start path's routed delay in the co-simulation | 15.04 ns, no cut conversion, SINAD 48.0 dB |
+| 4 | the routed logic's load on every comparator output, the comparator's output and clock input stages, the first delay stage a buf_1, the model's decision time at the raised common mode | 15.01 ns in the CI run (14.97 ns before the last reroute), no cut conversion, SINAD 48.2 dB |
 
-Each decision at slow_hot costs about 1.4 ns of logic and comparator reset beside the comparator's own decision, and 1 ns of that is CLKC's rise through the settling delay. The settling delay is set by the fast corner, where the DAC needs 0.23 ns after its bit rises, and the kit's delay cells are 2.2 to 2.6 times slower at the slow Liberty corner than at the fast one, while the DAC settles only 1.7 times slower. Closing the row needs about 0.5 ns a conversion. The next steps in order of expected gain are a settling delay timed from the DAC bit's own edge rather than from the comparator's reset, faster DAC-bit flops with one delay stage, and a faster DAC at the fast corner; a trial of twice the DAC drivers settled more slowly behind the larger pre-drivers (0.29 ns against 0.26 ns at fast_hot, scratch deck), so that path needs the pre-drivers resized too. The row stays in `signoff/pending` with its best figure.
+The fourth attempt carries the routed logic's load, which first cut every conversion, and wins back what it cost, but not the margin. Each decision at slow_hot costs about 1.4 ns of logic and comparator reset beside the comparator's own decision, and 1 ns of that is CLKC's rise through the settling delay. The settling delay is set by the fast corner, where the DAC needs 0.23 ns after its bit rises, and the kit's delay cells are 2.2 to 2.6 times slower at the slow Liberty corner than at the fast one, while the DAC settles only 1.7 times slower. Closing the row needs about 0.5 ns a conversion. The next steps in order of expected gain are a settling delay timed from the DAC bit's own edge rather than from the comparator's reset, faster DAC-bit flops with one delay stage, and a faster DAC at the fast corner; a trial of twice the DAC drivers settled more slowly behind the larger pre-drivers (0.29 ns against 0.26 ns at fast_hot, scratch deck), so that path needs the pre-drivers resized too. The row stays in `signoff/pending` with its best figure.
 
 ## Comparator outputs on the routed logic's load
 
