@@ -39,17 +39,20 @@ The sampler (clock gate and both switch pairs) is drawn and every bench that hol
 | comparator_delay, 1 mV overdrive | at most 1.2 ns | 0.76 ns at 0.557 V common mode | slow_cold | `comparator`, schematic |
 | analog_power | at most 1300 uW | 589 uW (479 uW at slow_cold, 725 uW at fast_hot) | tt | `adc`, transistors |
 | startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup`, transistors |
-| logic_bench, failed checks | 0 | 0 of 1102 codes, 30 cut codes and 100 TEST pairs | | `logic`, model and RTL |
+| logic_bench, failed checks | 0 | 0 of 1099 codes, 30 cut codes and 99 TEST pairs | | `logic`, model and RTL |
+| reading_edge_error, eighth decision within 2 ps of the reading edge (own) | at most 1 LSB | 1 LSB over 144 cases | | `logic`, RTL in Icarus |
+| reading_edge_flops, last-bit and DONE nets not on exactly one CLK flop (own) | 0 | 0 | | `logic`, routed netlist |
+| cosim_missed_edges, CLK edges that the co-simulated logic missed (own) | 0 | 0 of 456 | | `cosim_edges`, logic in d_cosim |
 | logic_reset, unknown outputs after reset | 0 | 0 | | `logic`, RTL in Icarus |
-| flow_setup, flow_hold, worst slack at the slow and fast Liberty corners | at least 0 ns | +0.172 ns setup (slow), +0.028 ns hold (fast) | | `flow`, routed logic |
+| flow_setup, flow_hold, worst slack at the slow and fast Liberty corners | at least 0 ns | -0.302 ns setup (slow, missed, pending), +0.041 ns hold (fast) | | `flow`, routed logic |
 | flow_violations | 0 | 0 | | `flow`, routed logic |
-| logic_power (stretch) | reported | 1396 uW, an upper bound (below) | | `flow`, routed logic |
+| logic_power (stretch) | reported | 1336 uW, an upper bound (below) | | `flow`, routed logic |
 | agreement_125 (stretch) | at most 1 LSB | 2 LSB (missed): at 125 MS/s every conversion is cut | tt | `adc125`, transistors and model |
 | cut_conversions (own) | 0 | 0 at every corner | all four | `adc`, transistors |
 | conversion_time, sampling edge to DONE (own) | at most 15 ns | 15.01 ns at slow_hot (missed, pending), 14.82 ns at slow_cold, 12.15 ns at tt, 10.86 ns at fast_hot | all four | `adc`, transistors |
 | last_decision, sampling edge to the eighth decision at the logic's input (own, printed), against the record of 14.27 ns by the goal reading_edge_headroom_ns | at least 0 ns of headroom | 14.35 ns, -0.08 ns of headroom (missed, pending) | slow_hot | `adc`, transistors |
 | fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 49.8 dB, 0 (eighth decision 6.4 ns after the edge, max_error_lsb 1) | fast_hot | `adc_fast`, transistors |
-| fast_settling_margin, DAC window at the fast corner (own) | at least 0 ns | +0.052 ns | | `flow`, routed logic |
+| fast_settling_margin, DAC window at the fast corner (own) | at least 0 ns | +0.052 ns | | `flow`, routed logic and a run of the comparator |
 | dac_weights, bit weight error (own) | at most 0.5 LSB | 0.08 LSB | tt | `model`, block runs |
 | skew_nominal (own) | at most 3 ps | 0.03 ps | tt | `skew`, transistors |
 | comparator_offset, mean and 3 sigma (own) | within 6 LSB | 2.13 LSB worst (tt) | tt, slow_cold, 20 samples | `comparator_offset`, schematic |
