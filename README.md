@@ -47,7 +47,7 @@ The sampler (clock gate and both switch pairs) is drawn and every bench that hol
 | flow_setup, flow_hold, worst slack at the slow and fast Liberty corners | at least 0 ns | -0.302 ns setup (slow, missed, pending), +0.041 ns hold (fast) | | `flow`, routed logic |
 | flow_violations | 0 | 0 | | `flow`, routed logic |
 | logic_power (stretch) | reported | 1336 uW, an upper bound (below) | | `flow`, routed logic |
-| agreement_125 (stretch) | at most 1 LSB | 2 LSB (missed): at 125 MS/s every conversion is cut | tt | `adc125`, transistors and model |
+| agreement_125 (stretch) | at most 1 LSB | 1 LSB, 48.2 dB, no cut conversion (eighth decision 11.52 ns after the edge) | tt | `adc125`, transistors and model |
 | cut_conversions (own) | 0 | 0 at every corner | all four | `adc`, transistors |
 | conversion_time, sampling edge to DONE (own) | at most 15 ns | 15.01 ns at slow_hot (missed, pending), 14.82 ns at slow_cold, 12.15 ns at tt, 10.86 ns at fast_hot | all four | `adc`, transistors |
 | last_decision, sampling edge to the eighth decision at the logic's input (own, printed), against the record of 14.27 ns by the goal reading_edge_headroom_ns | at least 0 ns of headroom | 14.35 ns, -0.08 ns of headroom (missed, pending) | slow_hot | `adc`, transistors |
