@@ -51,7 +51,7 @@ The sampler (clock gate and both switch pairs) is drawn and every bench that hol
 | cut_conversions (own) | 0 | 0 at every corner | all four | `adc`, transistors |
 | conversion_time, sampling edge to DONE (own) | at most 15 ns | 15.01 ns at slow_hot (missed, pending), 14.82 ns at slow_cold, 12.15 ns at tt, 10.86 ns at fast_hot | all four | `adc`, transistors |
 | last_decision, sampling edge to the eighth decision at the logic's input (own, printed), against the record of 14.27 ns by the goal reading_edge_headroom_ns | at least 0 ns of headroom | 14.35 ns, -0.08 ns of headroom (missed, pending) | slow_hot | `adc`, transistors |
-| fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 49.8 dB, 0 (eighth decision 6.4 ns after the edge, max_error_lsb 1) | fast_hot | `adc_fast`, transistors |
+| fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 49.8 dB, 0 (eighth decision 6.2 ns after the edge) | fast_hot | `adc_fast`, transistors |
 | fast_settling_margin, DAC window at the fast corner (own) | at least 0 ns | +0.052 ns | | `flow`, routed logic and a run of the comparator |
 | dac_weights, bit weight error (own) | at most 0.5 LSB | 0.08 LSB | tt | `model`, block runs |
 | skew_nominal (own) | at most 3 ps | 0.03 ps | tt | `skew`, transistors |
