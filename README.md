@@ -36,7 +36,7 @@ The sampler (clock gate and both switch pairs) is drawn and every bench that hol
 | tester_skew, error over max(10 %, 0.3 ps) | at most 1 | 0.56 (0.17 ps off at 2 ps injected) | tt | `tester`, model |
 | skew, mean magnitude plus 3 sigma | at most 3 ps | 2.53 ps worst (slow_hot) | all four, 20 samples | `skew`, transistors |
 | sfdr, sampled value at 49 MHz full scale, both channels | at least 54 dBc | 76.5 dBc worst (slow_cold), up to 91.3 dBc | all four | `sfdr` (sampler configuration), transistors |
-| comparator_delay, 1 mV overdrive | at most 1.2 ns | 0.76 ns at 0.557 V common mode | slow_cold | `comparator`, schematic |
+| comparator_delay, 1 mV overdrive | at most 1.2 ns | 1.063 ns at 0.557 V common mode | slow_cold | `comparator`, schematic |
 | analog_power | at most 1300 uW | 589 uW (479 uW at slow_cold, 725 uW at fast_hot) | tt | `adc`, transistors |
 | startup | at most 3 cycles | 2.5 cycles at every corner | all four | `startup`, transistors |
 | logic_bench, failed checks | 0 | 0 of 1099 codes, 30 cut codes and 99 TEST pairs | | `logic`, model and RTL |
@@ -132,7 +132,7 @@ The converter's full scale comes out at about 0.98 V rather than 1.0 V, because 
 
 ## The tester
 
-`tester/procedure.py` is the production procedure. It takes TEST-mode pairs, fits a four-parameter sine to each channel on its own 50 MS/s grid, and then refits both at one common frequency, each with its own amplitude, phase and offset. The fits run on the true sampling instants, so a 49 MHz tone that each channel sees aliased to 1 MHz still gives the input's own phase, and the skew is the phase difference over 2 pi f. It reports each channel's offset and gain and the skew, and picks OFFSET_A and OFFSET_B so that their difference is the channels' offset difference rounded to whole LSB. A phase step of more than 50 ps is refused, because it means that the pairs are out of order (pairing A with the B sample taken one period earlier reads about 400 ps).
+`tester/procedure.py` is the production procedure. It takes TEST-mode pairs, fits a four-parameter sine to each channel on its own 50 MS/s grid, and then refits both at one common frequency, each with its own amplitude, phase and offset. The fits run on the true sampling instants, so a 49 MHz tone that each channel sees aliased to 1 MHz still gives the input's own phase, and the skew is the phase difference over 2 pi f. It reports each channel's offset and gain and the skew, and picks OFFSET_A and OFFSET_B so that their difference is the channels' offset difference rounded to whole LSB. A phase step of more than 50 ps is refused, because it means that the pairs are out of order (pairing A with the B sample taken one period earlier reads about 400 ps). The tone's generator must be locked to CLK's reference, so that the stated frequency is exact. The fit starts from it and can return a wrong skew, without an error, when it is off.
 
 The `tester` bench runs the model with typical parameters from its own block runs, injects 2, 5, 10 and 20 ps of skew on channel B, takes 16384 pairs a run in the order of the TEST outputs, and repeats each with three noise seeds. It prints the worst error over the larger of 10 % of the true skew and 0.3 ps.
 

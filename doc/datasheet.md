@@ -10,7 +10,7 @@ A channel's conversion starts on the falling CLK that samples it and must end be
 
 While RST_N is low, CLKS is held low and the selects are held with PHI_A low. RST_N is released on a falling CLK. A channel converts only once it has tracked since reset, so the first codes after reset are zero with DVALID low.
 
-With TEST high, DOUT carries channel A's raw code and DOUT_B channel B's, both updated on channel B's edge, so that each A code is paired with the B sample taken 10 ns after it. DVALID marks those edges and DCH stays low. The production procedure fits a sine to both records and returns each channel's offset and gain and the skew between them. It then sets OFFSET_A and OFFSET_B so that their difference is the channels' measured offset difference rounded to whole LSB.
+With TEST high, DOUT carries channel A's raw code and DOUT_B channel B's, both updated on channel B's edge, so that each A code is paired with the B sample taken 10 ns after it. DVALID marks those edges and DCH stays low. The production procedure fits a sine to both records and returns each channel's offset and gain and the skew between them. It needs the tone's generator locked to CLK's reference, because it can return a wrong skew without an error when the stated frequency is off. It then sets OFFSET_A and OFFSET_B so that their difference is the channels' measured offset difference rounded to whole LSB.
 
 ## Pins
 
@@ -37,25 +37,25 @@ Figures are the least, the typical (tt, no mismatch) and the greatest over the f
 | Resolution | | 8 | | bits | |
 | Conversion rate | | 100 | | MS/s | |
 | Full scale, differential peak-to-peak | 0.970 (fast_hot) | 0.977 | 0.986 (slow_cold) | V | `adc`, transistors (from the fitted amplitude) |
-| SINAD at 48.4 MHz, -0.5 dBFS, before offset correction | 47.5 (slow_cold) | 49.0 | 49.0 (fast_hot) | dB | `adc`, transistors, 64 codes |
+| SINAD at 48.4 MHz, -0.5 dBFS, before offset correction | 48.2 (slow_hot) | 49.3 | 49.3 (fast_hot) | dB | `adc`, transistors, 64 codes |
 | SNDR at 49 MHz, -0.5 dBFS, after offset correction | 46.9 (a sample) | 48.8 | 49.2 (a sample) | dB | `model`, model, 4096 samples a channel |
 | SNDR, mean less 3 sigma over mismatch | 45.8 (fast_hot) | 46.3 | 46.3 | dB | `model`, model |
 | Codes against the noiseless model | | 1 | 1 | LSB | `adc`, transistors and model |
 | Interchannel skew over mismatch | -1.92 (slow_hot) | -0.03 | 1.35 (slow_hot) | ps | `skew`, transistors |
 | Interchannel skew, mean magnitude plus 3 sigma | 1.28 (fast_hot) | 1.68 | 2.53 (slow_hot) | ps | `skew`, transistors |
 | Sampled-value SFDR at 49 MHz, full scale, worse channel | 71.5 (slow_cold) | 76.6 | 76.9 (fast_hot) | dBc | `sfdr`, transistors, at reltol=1e-3 |
-| Comparator decision at 1 mV overdrive | | | 0.76 (slow_cold) | ns | `comparator`, schematic |
+| Comparator decision at 1 mV overdrive | | | 1.063 (slow_cold) | ns | `comparator`, schematic |
 | Comparator offset over mismatch | -1.53 | 0.01 | 0.94 | LSB | `comparator_offset`, schematic |
 | Comparator offset, mean magnitude plus 3 sigma | | 2.13 | 2.13 (tt) | LSB | `comparator_offset`, schematic |
-| Sampling edge to DONE after the eighth decision | 12.4 (fast_hot) | 13.1 | 15.0 (slow_hot) | ns | `adc`, transistors |
+| Sampling edge to DONE after the eighth decision | 10.86 (fast_hot) | 12.15 | 15.01 (slow_hot) | ns | `adc`, transistors |
 | Cut conversions in 64 | 0 | 0 | 0 | | `adc`, transistors |
-| Analog power | 284 (slow_cold) | 348 | 427 (fast_hot) | uW | `adc`, transistors |
-| Logic power, an upper bound | | 1396 | | uW | `flow`, routed logic, typical Liberty |
+| Analog power | 479 (slow_cold) | 589 | 725 (fast_hot) | uW | `adc`, transistors |
+| Logic power, an upper bound | | 1336 | | uW | `flow`, routed logic, typical Liberty |
 | Start-up after the supply settles | 2.5 | 2.5 | 2.5 | cycles | `startup`, transistors |
 | Largest device voltage but the recorded exceptions | 1.40 (slow_hot) | 1.43 | 1.51 (fast_hot) | V | `stress`, transistors |
 | Tester skew error over max(10 %, 0.3 ps) | | 0.56 | 0.56 | | `tester`, model, 2 to 20 ps injected |
-| Logic setup slack, slow and fast Liberty with 5 % derate | 0.172 (slow) | | 0.397 (fast) | ns | `flow`, routed logic |
-| Logic hold slack, slow and fast Liberty with 5 % derate | 0.028 (fast) | | 0.177 (slow) | ns | `flow`, routed logic |
+| Logic setup slack, slow and fast Liberty with 5 % derate | -0.302 (slow, missed) | | | ns | `flow`, routed logic |
+| Logic hold slack, slow and fast Liberty with 5 % derate | 0.041 (fast) | | | ns | `flow`, routed logic |
 | DAC settling margin at the fast corner | | 0.052 | | ns | `flow`, routed logic |
 | DAC bit weight error | | 0.08 | | LSB | `model`, block runs |
 
@@ -91,7 +91,10 @@ At the crossing of slow transistors with the highest supply and -40 C (run once 
 
 | Row | Limit | Figure | Why |
 |---|---|---|---|
-| conversion_time (the project's own), at slow_hot | at most 15 ns | 15.04 ns | the settling delay that the fast corner needs costs too much at the slow corner; three attempts in the failure log, listed in `signoff/pending` |
-| agreement_125 (stretch), at tt | at most 1 LSB | 2 LSB | at 125 MS/s every conversion is cut by the channel's next tracking phase (SINAD 42.2 dB) |
+| conversion_time (the project's own), at slow_hot | at most 15 ns | 15.01 ns | the settling delay that the fast corner needs costs too much at the slow corner, and four attempts are in the failure log |
+| flow_setup, at the slow Liberty corner | at least 0 ns | -0.302 ns | the last bit and DONE must reach their CLK flops before the reading edge, and the slowest recorded conversion at slow_hot leaves them about 0.3 ns too little |
+| reading_edge_headroom_ns (goal), at slow_hot | at least 0 ns | -0.08 ns | the slowest eighth decision came 14.35 ns after the sampling edge, later than the 14.27 ns record that bounds the logic's timing |
+
+All three are listed in `signoff/pending` and need the loop to end about 0.3 ns earlier at slow_hot.
 
 Logic power is reported, not judged, and its figure is an upper bound from assumed activity.
