@@ -32,9 +32,9 @@ The sampler (clock gate and both switch pairs) is drawn and every bench that hol
 | function_tt, SINAD of the whole circuit | at least 44 dB | 49.3 dB | tt | `adc`, transistors |
 | function, SINAD of the whole circuit | at least 44 dB | 48.2 dB worst (slow_hot), 48.4 dB at slow_cold, 49.3 dB at fast_hot | all four | `adc`, transistors |
 | model_agreement, codes against the noiseless model | at most 1 LSB | 1 LSB at every corner | all four | `adc`, transistors and model |
-| sndr, after offset correction, mean less 3 sigma | at least 44 dB | 45.8 dB worst (fast_hot), 46.3 dB at the other corners | all four, 20 samples | `model`, model |
-| tester_skew, error over max(10 %, 0.3 ps) | at most 1 | 0.56 (0.17 ps off at 2 ps injected) | tt | `tester`, model |
-| skew, mean magnitude plus 3 sigma | at most 3 ps | 2.53 ps worst (slow_hot) | all four, 20 samples | `skew`, transistors |
+| sndr, after offset correction, mean less 3 sigma | at least 44 dB | 44.4 dB worst (slow_hot), 45.9 dB at slow_cold, 46.1 dB at fast_hot, 46.4 dB at tt | all four, 20 samples | `model`, model |
+| tester_skew, error over max(10 %, 0.3 ps) | at most 1 | 0.28 (0.08 ps off at 2 ps injected) | tt | `tester`, model |
+| skew, mean magnitude plus 3 sigma | at most 3 ps | 2.66 ps worst (slow_hot) | all four, 20 samples | `skew`, transistors |
 | sfdr, sampled value at 49 MHz full scale, both channels | at least 54 dBc | 76.5 dBc worst (slow_cold), up to 91.3 dBc | all four | `sfdr` (sampler configuration), transistors |
 | comparator_delay, 1 mV overdrive | at most 1.2 ns | 1.063 ns at 0.557 V common mode | slow_cold | `comparator`, schematic |
 | analog_power | at most 1300 uW | 589 uW (479 uW at slow_cold, 725 uW at fast_hot) | tt | `adc`, transistors |
@@ -54,19 +54,19 @@ The sampler (clock gate and both switch pairs) is drawn and every bench that hol
 | fast_logic_sinad and fast_logic_cut_conversions (own) | at least 44 dB, 0 | 49.8 dB, 0 (eighth decision 6.2 ns after the edge) | fast_hot | `adc_fast`, transistors |
 | fast_settling_margin, DAC window at the fast corner (own) | at least 0 ns | +0.052 ns | | `flow`, routed logic and a run of the comparator |
 | dac_weights, bit weight error (own) | at most 0.5 LSB | 0.08 LSB | tt | `model`, block runs |
-| skew_nominal (own) | at most 3 ps | 0.03 ps | tt | `skew`, transistors |
-| comparator_offset, mean and 3 sigma (own) | within 6 LSB | 2.13 LSB worst (tt) | tt, slow_cold, 20 samples | `comparator_offset`, schematic |
+| skew_nominal (own) | at most 3 ps | -0.02 ps | tt | `skew`, transistors |
+| comparator_offset, mean and 3 sigma (own) | within 6 LSB | 1.95 LSB worst (tt), 1.74 LSB at slow_cold | tt, slow_cold, 20 samples | `comparator_offset`, schematic |
 | device_stress, largest pair but the exceptions (own) | at most 1.6 V | 1.51 V worst (fast_hot) | all four | `stress`, transistors |
 
-The sampler's configuration passes DRC with no error and LVS with 236 devices and 12 ports matched. All four planted faults are caught, each by one run: a shield drawn over one channel's OFF bus only (`tests/faults/off_shield_side.patch`) moves skew_nominal, a comparator tail switch typed 0.8 um wide (`tests/faults/comparator_tail_width.patch`) fails comparator_delay at slow_cold, bit 2 of the DAC typed as two units (`tests/faults/cdac_bit2_units.patch`) fails the model's dac_weights row at tt, and the offset added instead of subtracted in the logic (`tests/faults/logic_offset_sign.patch`) fails the logic bench.
+The sampler's configuration passes DRC with no error and LVS with 236 devices and 12 ports matched. All five planted faults are caught, each by one run: a shield drawn over one channel's OFF bus only (`tests/faults/off_shield_side.patch`) moves skew_nominal, a comparator tail switch typed 0.8 um wide (`tests/faults/comparator_tail_width.patch`) fails comparator_delay at slow_cold, bit 2 of the DAC typed as two units (`tests/faults/cdac_bit2_units.patch`) fails the model's dac_weights row at tt, the offset added instead of subtracted in the logic (`tests/faults/logic_offset_sign.patch`) fails the logic bench, and the co-simulation without its input breakpoints (`tests/faults/cosim_no_input_marks.patch`) misses 232 of the 456 edges of cosim_edges.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with the reference at 1.0 V in each. Rows marked "own" are the project's own, beside the specification's. The crossings of the specification's ranges that these corners leave out were run once outside CI on an earlier logic, and `doc/crossings.md` gives each figure.
 
-The whole-circuit run reads 64 codes at 100 MS/s (32 a channel) of a 48.44 MHz tone at -0.5 dBFS, coherent in the record, and fits a four-parameter sine to the interleaved codes on their sampling instants. The same bench then takes a parameter set from its own block runs and runs the noiseless model on the same input and clock, and prints the largest difference of any code. At every corner 22 to 33 of the 64 codes differ by one LSB and none by more. Fitted to a sine, the model's amplitude is 0.35 to 0.55 % below the transistors' and its sampling instant 2.5 to 12 ps off theirs (the most at slow_hot), which together stay under one LSB at the tone's peaks, so the margin to this row is thin.
+The whole-circuit run reads 64 codes at 100 MS/s (32 a channel) of a 48.44 MHz tone at -0.5 dBFS, coherent in the record, and fits a four-parameter sine to the interleaved codes on their sampling instants. The same bench then takes a parameter set from its own block runs and runs the noiseless model on the same input and clock, and prints the largest difference of any code. At every corner 16 to 31 of the 64 codes differ by one LSB and none by more. Fitted to a sine, the model's amplitude is a fraction of a percent below the transistors' and its sampling instant a few picoseconds off theirs, which together stay under one LSB at the tone's peaks, so the margin to this row is thin.
 
 The agreement figure was recorded once outside CI at both tolerances, on an earlier commit (8be1d54) whose logic still started a conversion on the select's fall (`make adc-tolerance` against the adc bench at tt). At reltol=1e-4 with XSPICE's own truncation tolerance, 7 of the 64 transistor codes changed by one LSB against reltol=1e-3, SINAD went from 49.2 to 50.0 dB, and max_error_lsb stayed at 1, with the model's codes unchanged.
 
-The conversion's time is the tightest figure. Each decision at slow_hot costs about 1.4 ns beside the comparator's own decision, most of it the settling delay, which the DAC's window at the fast corner sets. The eighth decision at slow_hot comes about 14.3 ns after the sampling edge and DONE 0.74 ns later, just past the row's 15 ns. No conversion is cut at any corner on transistors, but the model, whose comparator timing comes from the block runs, cuts 6 to 34 of 8192 conversions at the slow corners. `doc/failures.md` records the three attempts on this row.
+The conversion's time is the tightest figure. Each decision at slow_hot costs about 1.4 ns beside the comparator's own decision, most of it the settling delay, which the DAC's window at the fast corner sets. The eighth decision at slow_hot comes about 14.3 ns after the sampling edge and DONE 0.66 ns later, just past the row's 15 ns. No conversion is cut at any corner on transistors, but the model bench, whose comparator timing comes from each mismatch sample's block runs, cuts conversions in 36 of the 40 samples at the slow corners, from 1 to 255 of 8192 (255 is where the logic's count stops). The two lowest SNDR samples at slow_hot (45.2 dB) both reach 255, and that corner's SNDR is the lowest, 44.4 dB mean less 3 sigma. `doc/failures.md` records the four attempts on this row.
 
 The logic power is an upper bound from OpenSTA's `report_power` at the typical Liberty corner, with each comparator output taken as a 5 ns clock (eight decisions a channel in 20 ns, half on each side) and every data net switching 0.2 times a period. It has not been checked against a simulation's activity.
 
@@ -146,7 +146,7 @@ The comparator's outputs and the clock gate's outputs carry the routed logic's p
 
 `flow/` runs the kit's stock ORFS flow on `tiadc_logic` with the slow and fast Liberty corners, a 5 % derate and CLK at 10 ns, with the comparator-ready loop as a 1.5 ns clock. The SDC gives the settling path its minimum delay at the fast corner, and the path from the falling CLK to the first CLKC rise a minimum of 0.3 ns there, so that the first decision comes after the switch has opened. The paths from the ready clocks to CLK are bounded by what the slowest conversion recorded at slow_hot (`flow/reading_edge.tcl`, written by `flow/reading_edge.py` from an `adc` run) leaves before the reading edge, less the latest CLK arrival at any flop. The `adc` bench at slow_hot fails the own row `last_decision` against that record when a conversion comes later. `flow/delay_tables.py` then writes the co-simulation's delay tables from STA of the routed logic, and a `[[rebuilt]]` entry keeps the committed tables in `rtl/` equal to them.
 
-The logic is co-simulated in ngspice through d_cosim and Verilator. d_cosim can drop an input that follows another input's event within a few picoseconds, so every input of the logic posts an analog breakpoint through a `dac_bridge` whose outputs drive nothing, and each CLKC is a latch fed by two delay elements so that no element ever withdraws a queued edge (`doc/failures.md`). The `cosim_edges` bench runs the co-simulated logic alone with both delay tables and puts a comparator decision 0 to 50 ps before and after every rising and falling CLK edge, 456 edges in all, and the own row `cosim_missed_edges` holds the count of edges that the logic missed at zero (it counts 172 with the breakpoints taken out). The whole converter at slow_hot with a 55 % duty-cycle clock (`signoff sim sweeps/duty.toml adc_duty55 --corner slow_hot`, outside CI, on this landing's design) gave 49.4 dB, no cut conversion, every code tagged with its own channel, and its slowest eighth decision 14.33 ns after the sampling edge, 0.17 ns before that clock's reading edge.
+The logic is co-simulated in ngspice through d_cosim and Verilator. d_cosim can drop an input that follows another input's event within a few picoseconds, so every input of the logic posts an analog breakpoint through a `dac_bridge` whose outputs drive nothing, and each CLKC is a latch fed by two delay elements so that no element ever withdraws a queued edge (`doc/failures.md`). The `cosim_edges` bench runs the co-simulated logic alone with both delay tables and puts a comparator decision 0 to 50 ps before and after every rising and falling CLK edge, 456 edges in all, and the own row `cosim_missed_edges` holds the count of edges that the logic missed at zero (it counts 232 with the breakpoints taken out). The whole converter at slow_hot with a 55 % duty-cycle clock (`signoff sim sweeps/duty.toml adc_duty55 --corner slow_hot`, outside CI, on this landing's design) gave 49.4 dB, no cut conversion, every code tagged with its own channel, and its slowest eighth decision 14.33 ns after the sampling edge, 0.17 ns before that clock's reading edge.
 
 ## Device stress
 
@@ -247,22 +247,23 @@ make test
 
 ## CI time
 
-The last CI run on a clean clone (commit 0bcf854) took 45 minutes of wall time on 8 cores: about 4 minutes to build (`make -j 4 all`, most of it the logic's flow), then both configurations side by side (`signoff/tiadc.toml` on 7 cores, `signoff/sampler.toml` on 2). The minutes of each bench below are the summed wall time of its runs, one ngspice thread each, taken from the run folders' file times, so they overstate the CPU time where the cores were shared.
+The last CI run on a clean clone (commit c37baea, whose circuits, benches and logic this landing keeps) took 90 minutes of wall time on 8 cores: about 4.5 minutes to build (`make -j 4 all`, most of it the logic's flow), then both configurations side by side (`signoff/tiadc.toml` on 7 cores, `signoff/sampler.toml` on 2). The minutes of each bench below are the summed wall time of its runs, one ngspice thread each, taken from the run folders' file times, so they overstate the CPU time where the cores were shared.
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| model (a parameter set and three model runs each) | 20 samples at 4 corners and 1 nominal | 108 | 1.8 |
-| adc (with its parameter set and the model) | 4 corners | 50 | 13.8 (slow_cold) |
-| skew | 20 samples at 4 corners and 1 nominal | 26 | 0.5 |
-| sfdr (sampler configuration) | 4 corners | 19 | 4.8 |
-| adc_fast | fast_hot | 12 | 12 |
-| adc125 | tt | 11 | 11 |
-| startup | 4 corners | 7 | 1.9 |
-| stress | 4 corners | 7 | 1.8 |
-| comparator_offset | 20 samples at 2 corners and nominal | 2.7 | 0.1 |
-| tester (a parameter set and 12 model runs of 16384 pairs) | tt | 1.6 | 1.6 |
-| comparator, logic, flow | one each | under 1 each | |
-| DRC, LVS and extraction of the sampler | once | under 1 | |
-| faults (layout, comparator, DAC, logic) | 1 run each | 1.7 | |
+| model (a parameter set and three model runs each) | 20 samples at 4 corners and 1 nominal | 218 | 3.5 |
+| adc (with its parameter set and the model) | 4 corners | 106 | 29.0 (fast_hot) |
+| skew | 20 samples at 4 corners and 1 nominal | 50 | 0.9 |
+| sfdr (sampler configuration) | 4 corners | 33 | 8.5 |
+| adc_fast | fast_hot | 27 | 27 |
+| adc125 | tt | 23 | 23 |
+| stress | 4 corners | 9.3 | 2.5 |
+| startup | 4 corners | 8.6 | 2.2 |
+| comparator_offset | 20 samples at 2 corners and nominal | 7.7 | 0.2 |
+| tester (a parameter set and 12 model runs of 16384 pairs) | tt | 2.1 | 2.1 |
+| DRC of the sampler | once | 8.5 | |
+| comparator, logic, flow, cosim_edges | one each | under 1 each | |
+| LVS and extraction of the sampler | once | under 1 | |
+| faults (layout, comparator, DAC, logic, co-simulation) | 1 run each | 2.1 | |
 
 A parameter set of the model takes 69 CPU seconds alone at slow_cold and 83 at tt (97 to 100 with two side by side), so the model bench's 81 sets are the largest item. signoff starts the benches of the specification's rows first, so adc_fast and adc125, whose rows come last, run at the end, and the critical path is the model and skew samples followed by one of those two runs. The adc bench runs at reltol=1e-3 with XSPICE's truncation tolerance back at the analog default of 7; the tolerance record under Results shows what that costs the agreement figure.

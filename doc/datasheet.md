@@ -30,32 +30,32 @@ With TEST high, DOUT carries channel A's raw code and DOUT_B channel B's, both u
 
 ## Characteristics
 
-Figures are the least, the typical (tt, no mismatch) and the greatest over the four corners (tt at 1.2 V and 27 C; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and 85 C) and, where a row has samples, over 20 mismatch samples a corner. Every figure comes from the CI run of the last landing, whose bench and view the last column names. "Transistors" means the extracted sampler with the DAC and comparator as schematics with estimated wire loads, the routed logic's pin and wire load on every net that the logic takes from them, and CLKC driven by the logic's own gate.
+Figures are the least, the typical (tt, no mismatch) and the greatest over the four corners (tt at 1.2 V and 27 C; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and 85 C) and, where a row has samples, over 20 mismatch samples a corner. Every figure comes from the CI run that the README names under CI time, and the last column names its bench and view. The comparator's offset was run without mismatch only at slow_cold (0.006 LSB), so that row has no typical figure. "Transistors" means the extracted sampler with the DAC and comparator as schematics with estimated wire loads, the routed logic's pin and wire load on every net that the logic takes from them, and CLKC driven by the logic's own gate.
 
 | Parameter | Least | Typical | Greatest | Unit | Run, view |
 |---|---|---|---|---|---|
 | Resolution | | 8 | | bits | |
 | Conversion rate | | 100 | | MS/s | |
 | Full scale, differential peak-to-peak | 0.970 (fast_hot) | 0.977 | 0.986 (slow_cold) | V | `adc`, transistors (from the fitted amplitude) |
-| SINAD at 48.4 MHz, -0.5 dBFS, before offset correction | 48.2 (slow_hot) | 49.3 | 49.3 (fast_hot) | dB | `adc`, transistors, 64 codes |
-| SNDR at 49 MHz, -0.5 dBFS, after offset correction | 46.9 (a sample) | 48.8 | 49.2 (a sample) | dB | `model`, model, 4096 samples a channel |
-| SNDR, mean less 3 sigma over mismatch | 45.8 (fast_hot) | 46.3 | 46.3 | dB | `model`, model |
+| SINAD at 48.4 MHz, -0.5 dBFS, before offset correction | 48.2 (slow_hot) | 49.3 | 49.3 (tt) | dB | `adc`, transistors, 64 codes |
+| SNDR at 49 MHz, -0.5 dBFS, after offset correction | 45.2 (a slow_hot sample) | 49.0 | 49.4 (a slow_cold sample) | dB | `model`, model, 4096 samples a channel |
+| SNDR, mean less 3 sigma over mismatch | 44.4 (slow_hot) | 46.4 | 46.4 (tt) | dB | `model`, model |
 | Codes against the noiseless model | | 1 | 1 | LSB | `adc`, transistors and model |
-| Interchannel skew over mismatch | -1.92 (slow_hot) | -0.03 | 1.35 (slow_hot) | ps | `skew`, transistors |
-| Interchannel skew, mean magnitude plus 3 sigma | 1.28 (fast_hot) | 1.68 | 2.53 (slow_hot) | ps | `skew`, transistors |
-| Sampled-value SFDR at 49 MHz, full scale, worse channel | 71.5 (slow_cold) | 76.6 | 76.9 (fast_hot) | dBc | `sfdr`, transistors, at reltol=1e-3 |
+| Interchannel skew over mismatch | -2.06 (slow_cold) | -0.02 | 1.28 (slow_hot) | ps | `skew`, transistors |
+| Interchannel skew, mean magnitude plus 3 sigma | 1.30 (fast_hot) | 1.62 | 2.66 (slow_hot) | ps | `skew`, transistors |
+| Sampled-value SFDR at 49 MHz, full scale, worse channel | 76.5 (slow_cold) | 89.8 | 89.8 (tt) | dBc | `sfdr`, transistors, at reltol=1e-3 |
 | Comparator decision at 1 mV overdrive | | | 1.063 (slow_cold) | ns | `comparator`, schematic |
-| Comparator offset over mismatch | -1.53 | 0.01 | 0.94 | LSB | `comparator_offset`, schematic |
-| Comparator offset, mean magnitude plus 3 sigma | | 2.13 | 2.13 (tt) | LSB | `comparator_offset`, schematic |
+| Comparator offset over mismatch | -1.06 (slow_cold) | | 1.35 (tt) | LSB | `comparator_offset`, schematic |
+| Comparator offset, mean magnitude plus 3 sigma | 1.74 (slow_cold) | | 1.95 (tt) | LSB | `comparator_offset`, schematic |
 | Sampling edge to DONE after the eighth decision | 10.86 (fast_hot) | 12.15 | 15.01 (slow_hot) | ns | `adc`, transistors |
 | Cut conversions in 64 | 0 | 0 | 0 | | `adc`, transistors |
 | Analog power | 479 (slow_cold) | 589 | 725 (fast_hot) | uW | `adc`, transistors |
 | Logic power, an upper bound | | 1336 | | uW | `flow`, routed logic, typical Liberty |
 | Start-up after the supply settles | 2.5 | 2.5 | 2.5 | cycles | `startup`, transistors |
-| Largest device voltage but the recorded exceptions | 1.40 (slow_hot) | 1.43 | 1.51 (fast_hot) | V | `stress`, transistors |
-| Tester skew error over max(10 %, 0.3 ps) | | 0.56 | 0.56 | | `tester`, model, 2 to 20 ps injected |
-| Logic setup slack, slow and fast Liberty with 5 % derate | -0.302 (slow, missed) | | | ns | `flow`, routed logic |
-| Logic hold slack, slow and fast Liberty with 5 % derate | 0.041 (fast) | | | ns | `flow`, routed logic |
+| Largest device voltage but the recorded exceptions | 1.40 (slow_hot) | 1.42 | 1.51 (fast_hot) | V | `stress`, transistors |
+| Tester skew error over max(10 %, 0.3 ps) | | 0.28 | 0.28 | | `tester`, model, 2 to 20 ps injected |
+| Logic setup slack, slow and fast Liberty with 5 % derate | -0.302 (slow, missed) | | 0.299 (fast) | ns | `flow`, routed logic |
+| Logic hold slack, slow and fast Liberty with 5 % derate | 0.041 (fast) | | 0.096 (slow) | ns | `flow`, routed logic |
 | DAC settling margin at the fast corner | | 0.052 | | ns | `flow`, routed logic |
 | DAC bit weight error | | 0.08 | | LSB | `model`, block runs |
 
