@@ -30,7 +30,7 @@ With TEST high, DOUT carries channel A's raw code and DOUT_B channel B's, both u
 
 ## Characteristics
 
-Figures are the least, the typical (tt, no mismatch) and the greatest over the four corners (tt at 1.2 V and 27 C; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and 85 C) and, where a row has samples, over 20 mismatch samples a corner. Every figure comes from the CI run that the README names under CI time, and the last column names its bench and view. The comparator's offset was run without mismatch only at slow_cold (0.006 LSB), so that row has no typical figure. "Transistors" means the extracted sampler with the DAC and comparator as schematics with estimated wire loads, the routed logic's pin and wire load on every net that the logic takes from them, and CLKC driven by the logic's own gate.
+Figures are the least, the typical (tt, no mismatch) and the greatest over the four corners (tt at 1.2 V and 27 C; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and 85 C) and, where a row has samples, over 20 mismatch samples a corner. Every figure comes from the CI run that the README names under CI time, and the last column names its bench and view. Rows of mean and 3 sigma have no typical figure, and neither has the comparator's offset, which was run without mismatch only at slow_cold (0.006 LSB). "Transistors" means the extracted sampler with the DAC and comparator as schematics with estimated wire loads, the routed logic's pin and wire load on every net that the logic takes from them, and CLKC driven by the logic's own gate.
 
 | Parameter | Least | Typical | Greatest | Unit | Run, view |
 |---|---|---|---|---|---|
@@ -39,10 +39,10 @@ Figures are the least, the typical (tt, no mismatch) and the greatest over the f
 | Full scale, differential peak-to-peak | 0.970 (fast_hot) | 0.977 | 0.986 (slow_cold) | V | `adc`, transistors (from the fitted amplitude) |
 | SINAD at 48.4 MHz, -0.5 dBFS, before offset correction | 48.2 (slow_hot) | 49.3 | 49.3 (tt) | dB | `adc`, transistors, 64 codes |
 | SNDR at 49 MHz, -0.5 dBFS, after offset correction | 45.2 (a slow_hot sample) | 49.0 | 49.4 (a slow_cold sample) | dB | `model`, model, 4096 samples a channel |
-| SNDR, mean less 3 sigma over mismatch | 44.4 (slow_hot) | 46.4 | 46.4 (tt) | dB | `model`, model |
+| SNDR, mean less 3 sigma over mismatch | 44.4 (slow_hot) | | 46.4 (tt) | dB | `model`, model |
 | Codes against the noiseless model | | 1 | 1 | LSB | `adc`, transistors and model |
 | Interchannel skew over mismatch | -2.06 (slow_cold) | -0.02 | 1.28 (slow_hot) | ps | `skew`, transistors |
-| Interchannel skew, mean magnitude plus 3 sigma | 1.30 (fast_hot) | 1.62 | 2.66 (slow_hot) | ps | `skew`, transistors |
+| Interchannel skew, mean magnitude plus 3 sigma | 1.30 (fast_hot) | | 2.66 (slow_hot) | ps | `skew`, transistors |
 | Sampled-value SFDR at 49 MHz, full scale, worse channel | 76.5 (slow_cold) | 89.8 | 89.8 (tt) | dBc | `sfdr`, transistors, at reltol=1e-3 |
 | Comparator decision at 1 mV overdrive | | | 1.063 (slow_cold) | ns | `comparator`, schematic |
 | Comparator offset over mismatch | -1.06 (slow_cold) | | 1.35 (tt) | LSB | `comparator_offset`, schematic |
